@@ -1,0 +1,169 @@
+import math
+from dataclasses import dataclass
+
+PFET = "pfet_01v8_lvt"
+NFET = "nfet_01v8_lvt"
+THERMAL_VOLTAGE_27C = 0.025852
+BISECTIONS = 60
+
+
+class ClosureError(ValueError):
+    """A design that cannot close, with the constraint and the corner in the message."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Geometry:
+    w: float
+    l: float
+    units: int = 1
+    stack: int = 1
+
+    @property
+    def squares(self):
+        return self.units * self.w / (self.l * self.stack)
+
+    @property
+    def area(self):
+        return self.units * self.stack * self.w * self.l
+
+
+@dataclass(frozen=True)
+class Core:
+    """What the relations need of one transconductor."""
+    pair: Geometry
+    tail: Geometry          # M0, I_0 + I_T
+    tia_load: Geometry      # one PMOS source of the TIA
+    tia_input: Geometry     # one TIA input (MA)
+    output_sink: Geometry   # M6
+    tia_tail: Geometry      # TIA tail sink
+    rt_ohm: float
+    tail_ratio: float       # I_0 / ibias
+    division: float         # N
+    tia_load_ratio: float = 1.25   # I_b / ibias
+    tia_tail_ratio: float = 4.0    # TIA tail / ibias, I_a = tail / 4
+
+
+def butterworth_caps(c2_pf):
+    return 2.0 * c2_pf, c2_pf
+
+
+def gm_for_fc(fc_hz, c1_f, c2_f):
+    """Gm of both transconductors that puts the pole, and so fc of the Butterworth biquad, at fc_hz."""
+    return 2.0 * math.pi * fc_hz * math.sqrt(c1_f * c2_f)
+
+
+def thermal_voltage(temp_c):
+    return THERMAL_VOLTAGE_27C * (temp_c + 273.15) / 300.15
+
+
+def saturation_voltage(table, device, corner, geometry, current):
+    """V_DS,sat from gm/I_D, never under 3 kT/q, where a weak-inversion device carries 95 % of its current."""
+    density = current / geometry.squares
+    gm_id = table.gm_id_sat(device, corner.process, corner.temp, geometry.l, density)
+    return max(2.0 / gm_id, 3.0 * thermal_voltage(corner.temp))
+
+
+def rt_at(table, corner, rt_typ_ohm, rt_squares, rt_segments):
+    """R_T at a corner, from the squares and segment ends that give rt_typ_ohm at 27 C."""
+    sheet, end = table.sheet(corner.res, corner.temp)
+    return sheet * rt_squares + end * rt_segments
+
+
+@dataclass(frozen=True)
+class Point:
+    ibias: float
+    vds0: float
+    density: float
+    beta: float       # A/V^2 of one device of the pair
+    gm: float         # S
+    vsg: float        # pair |V_GS|, that is |V_T1| + V_ov
+    vt: float
+    vov: float        # by the relation I_0 / (2 beta V_DS0) + V_DS0 / 2
+
+
+def operating_point(table, corner, core, ibias, rt_ohm=None):
+    """The pair at one tuning current: Gm = beta1 V_DS0 / N with beta1 at the pair's density and V_SD."""
+    rt = core.rt_ohm if rt_ohm is None else rt_ohm
+    vds0 = rt * ibias
+    current = core.tail_ratio * ibias / 2.0
+    density = current / core.pair.squares
+    beta = table.beta(PFET, corner.process, corner.temp, core.pair.l, density, vds0) * core.pair.squares
+    vsg = table.vgs(PFET, corner.process, corner.temp, core.pair.l, density, vds0)
+    vt = table.vt(PFET, corner.process, corner.temp, core.pair.l)
+    vov = core.tail_ratio * ibias / (2.0 * beta * vds0) + vds0 / 2.0
+    return Point(ibias, vds0, density, beta, beta * vds0 / core.division, vsg, vt, vov)
+
+
+def ibias_span(table, core, rt_ohm):
+    """Tuning currents that keep V_DS0 inside the kit table."""
+    return table.vds_grid[0] / rt_ohm * 1.0001, table.vds_grid[-1] / rt_ohm * 0.9999
+
+
+def ibias_for_gm(table, corner, core, gm_target, rt_ohm):
+    """Bisection of log ibias to the wanted Gm; Gm rises with ibias."""
+    low, high = ibias_span(table, core, rt_ohm)
+    if operating_point(table, corner, core, high, rt_ohm).gm < gm_target:
+        raise ClosureError(f"range: Gm {gm_target * 1e9:.1f} nS needs V_DS0 above {table.vds_grid[-1]:g} V "
+                           f"at {corner.name}")
+    if operating_point(table, corner, core, low, rt_ohm).gm > gm_target:
+        raise ClosureError(f"range: Gm {gm_target * 1e9:.1f} nS needs V_DS0 below {table.vds_grid[0]:g} V "
+                           f"at {corner.name}")
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if operating_point(table, corner, core, middle, rt_ohm).gm < gm_target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+@dataclass(frozen=True)
+class Window:
+    low: float
+    high: float
+    high_tail: float
+    high_tia: float
+    low_sink: float
+    low_tia: float
+
+    @property
+    def width(self):
+        return self.high - self.low
+
+
+def input_window(table, corner, core, point):
+    """Instantaneous input range of the transconductor at one operating point."""
+    tail_current = (core.tail_ratio + 1.0) * point.ibias
+    tail_sat = saturation_voltage(table, PFET, corner, core.tail, tail_current)
+    load_current = core.tia_load_ratio * point.ibias
+    load_sat = saturation_voltage(table, PFET, corner, core.tia_load, load_current)
+    vt_tia = table.vt(NFET, corner.process, corner.temp, core.tia_input.l)
+    high_tail = corner.vdd - tail_sat - point.vsg
+    high_tia = corner.vdd - load_sat + vt_tia - point.vsg
+
+    sink_current = core.tail_ratio * point.ibias / (2.0 * core.division)
+    low_sink = saturation_voltage(table, NFET, corner, core.output_sink, sink_current)
+
+    # the TIA inputs sit V_DS0 below s and need V_GS plus the tail's V_DS,sat
+    input_current = core.tia_tail_ratio * point.ibias / 4.0
+    input_density = input_current / core.tia_input.squares
+    vgs_tia = table.vgs(NFET, corner.process, corner.temp, core.tia_input.l, input_density, table.vds_grid[-1])
+    tia_tail_sat = saturation_voltage(table, NFET, corner, core.tia_tail, core.tia_tail_ratio * point.ibias)
+    low_tia = vgs_tia + tia_tail_sat + point.vds0 - point.vsg
+    return Window(max(low_sink, low_tia), min(high_tail, high_tia), high_tail, high_tia, low_sink, low_tia)
+
+
+def differential_range(point):
+    """v_id,max = 2 (V_ov - V_DS0), from the relation's overdrive."""
+    return 2.0 * (point.vov - point.vds0)
+

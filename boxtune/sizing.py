@@ -1,0 +1,381 @@
+import math
+import tomllib
+from pathlib import Path
+
+from . import kit, relations
+from .relations import NFET, PFET, ClosureError, Corner, Core, Geometry
+
+FIXED_POINT_STEPS = 40
+OFFSET_SIGMAS = 2.5
+AVT_MV_UM = {NFET: 5.46, PFET: 10.9}
+SWITCH_N = "nfet_01v8"
+SWITCH_P = "pfet_01v8"
+TIA_TAIL_UNITS = 4
+LOAD_REFERENCE_RATIO = 1.25
+
+
+class DesignError(ValueError):
+    """A design file that is missing, garbled or incomplete."""
+
+
+def _read_toml(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DesignError(f"{what} {path} can't be read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def _get(table, dotted, kind=None):
+    value = table
+    for part in dotted.split("."):
+        if not isinstance(value, dict) or part not in value:
+            raise DesignError(f"the design has no {dotted}")
+        value = value[part]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if kind is not None and not isinstance(value, kind):
+        raise DesignError(f"{dotted} must be a {kind.__name__}, not {value!r}")
+    if kind is float and not (math.isfinite(value) and value > 0):
+        raise DesignError(f"{dotted} must be a positive number, not {value!r}")
+    return value
+
+
+def _geometry(table, name, default_units=1):
+    entry = _get(table, f"transconductor.fixed.{name}", dict)
+    try:
+        geometry = Geometry(float(entry["w"]), float(entry["l"]), int(entry.get("units", default_units)),
+                            int(entry.get("stack", 1)))
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"transconductor.fixed.{name} needs w and l in um") from None
+    if geometry.w < 0.42 or geometry.l < 0.35 or geometry.units < 1 or geometry.stack < 1:
+        raise DesignError(f"transconductor.fixed.{name}: w {geometry.w:g} um and l {geometry.l:g} um are below "
+                          f"the smallest modelled device (w 0.42, l 0.35)")
+    return geometry
+
+
+def _corner(entry, where):
+    try:
+        corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                        str(entry.get("res", "typ")), str(entry.get("cap", "typ")))
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"{where} needs name, process, vdd and temp") from None
+    return corner
+
+
+def read_design(path):
+    design = _read_toml(path, "design file")
+    design["_path"] = str(path)
+    kit.read_design(path)
+    limits_path = Path(_get(design, "limits", str))
+    limits = _read_toml(limits_path, "limits file")
+    if limits.get("kit") != kit.KIT:
+        raise DesignError(f"limits file {limits_path} names kit {limits.get('kit')!r}, not {kit.KIT!r}")
+    design["_corners"] = [_corner(entry, f"a corner of {limits_path}") for entry in limits.get("corner", [])]
+    if not design["_corners"]:
+        raise DesignError(f"limits file {limits_path} holds no corner")
+    design["_crossings"] = [_corner(entry, "a crossing") for entry in design.get("crossing", [])]
+    for name in ("filter.fc_low_khz", "filter.fc_high_khz", "filter.vdd", "filter.c2_pf", "filter.tuning_margin",
+                 "filter.signal_vpp", "filter.cm_gain", "transconductor.overdrive_target",
+                 "transconductor.vds0_1khz_target", "transconductor.offset_fraction_max"):
+        _get(design, name, float)
+    for name in ("transconductor.division", "transconductor.tail_ratio", "transconductor.rt_units"):
+        if _get(design, name, int) < 1:
+            raise DesignError(f"{name} must be 1 or more")
+    return design
+
+
+def _core(design, pair_l, rt_ohm):
+    pair = _get(design, "transconductor.pair", dict)
+    division = _get(design, "transconductor.division", int)
+    tail_ratio = _get(design, "transconductor.tail_ratio", int)
+    mirror_p, mirror_n = _geometry(design, "mirror_p"), _geometry(design, "mirror_n")
+    load = _geometry(design, "tia_load")
+    return Core(
+        pair=Geometry(float(pair["w"]), pair_l, int(pair["units"])),
+        tail=Geometry(mirror_p.w, mirror_p.l, tail_ratio + 1),
+        tia_load=load,
+        tia_input=_geometry(design, "tia_input", 2),
+        output_sink=_geometry(design, "conveyor"),
+        tia_tail=Geometry(mirror_n.w, mirror_n.l, TIA_TAIL_UNITS),
+        rt_ohm=rt_ohm, tail_ratio=float(tail_ratio), division=float(division),
+        tia_load_ratio=LOAD_REFERENCE_RATIO, tia_tail_ratio=float(TIA_TAIL_UNITS))
+
+
+def _typical(design):
+    for corner in design["_corners"]:
+        if corner.process == "tt":
+            return corner
+    raise DesignError("the limits file has no typical corner")
+
+
+def _cap_scale(table, corner, unit_side_um):
+    area, perimeter = table.mim(corner.cap)
+    typ_area, typ_perimeter = table.mim("typ")
+    return ((area * unit_side_um + 4 * perimeter) / (typ_area * unit_side_um + 4 * typ_perimeter))
+
+
+def solve_rt(table, design, corner, pair_l, gm_high):
+    """R_T that gives the target overdrive at the top of the band: V_ov0 = (I_0/I_T) / (2 beta R_T)."""
+    target = _get(design, "transconductor.overdrive_target", float)
+    tail_ratio = _get(design, "transconductor.tail_ratio", int)
+    rt = 1e6
+    for _ in range(FIXED_POINT_STEPS):
+        core = _core(design, pair_l, rt)
+        point = relations.operating_point(table, corner, core, relations.ibias_for_gm(table, corner, core, gm_high, rt))
+        rt = tail_ratio / (2.0 * point.beta * target)
+    return rt
+
+
+def tia_offset_sigma(table, design, corner, ibias):
+    """One-sigma common-mode offset of the TIA at its inputs, from every device that sets a branch current.
+
+    A current error at an output node is referred to the inputs through gm of one input (MA)."""
+    core = _core(design, 1.0, 1.0)
+    tia_input, load, fold = core.tia_input, core.tia_load, _geometry(design, "fold_mirror")
+    input_current = core.tia_tail_ratio * ibias / 4.0
+    load_current = core.tia_load_ratio * ibias
+    fold_current = load_current - input_current
+    if fold_current <= 0:
+        raise ClosureError(f"tia: the loads carry {load_current * 1e9:.2f} nA, no more than the inputs, so the fold "
+                           f"branches starve, at {corner.name}")
+    gm_input = input_current * table.gm_id_sat(NFET, corner.process, corner.temp, tia_input.l,
+                                               input_current / tia_input.squares)
+    load_gm = load_current * table.gm_id_sat(PFET, corner.process, corner.temp, load.l, load_current / load.squares)
+    fold_gm = fold_current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, fold_current / fold.squares)
+
+    # A and B against half of C: each term counts one unit pair's worth of mismatch
+    terms = {
+        "inputs": AVT_MV_UM[NFET] * 1e-3 / math.sqrt(tia_input.area),
+        "loads": AVT_MV_UM[PFET] * 1e-3 / math.sqrt(load.area) * load_gm / gm_input,
+        "folding mirrors": AVT_MV_UM[NFET] * 1e-3 / math.sqrt(fold.w * fold.l) * math.sqrt(2.0) * fold_gm / gm_input,
+    }
+    return math.sqrt(sum(value ** 2 for value in terms.values())), terms
+
+
+def _point_record(table, corner, core, ibias, c_scale, c1, c2):
+    point = relations.operating_point(table, corner, core, ibias)
+    window = relations.input_window(table, corner, core, point)
+    fc = point.gm / (2.0 * math.pi * math.sqrt(c1 * c2) * c_scale)
+    return point, window, fc
+
+
+def size(design, table):
+    c2 = _get(design, "filter.c2_pf", float) * 1e-12
+    c1, _ = relations.butterworth_caps(c2)
+    fc_low = _get(design, "filter.fc_low_khz", float) * 1e3
+    fc_high = _get(design, "filter.fc_high_khz", float) * 1e3
+    margin = _get(design, "filter.tuning_margin", float)
+    swing = _get(design, "filter.signal_vpp", float) * _get(design, "filter.cm_gain", float)
+    vds0_target = _get(design, "transconductor.vds0_1khz_target", float)
+    gm_low, gm_high = relations.gm_for_fc(fc_low, c1, c2), relations.gm_for_fc(fc_high, c1, c2)
+    typical = _typical(design)
+    rt_units = _get(design, "transconductor.rt_units", int)
+    unit_side = float(design.get("filter", {}).get("cap_unit_um", 10.0))
+
+    # pair length: the one whose V_DS0 at the bottom of the band lies closest to the target
+    best = None
+    pair_w = float(_get(design, "transconductor.pair", dict)["w"])
+    if pair_w < 0.84:
+        raise ClosureError(f"pair: W {pair_w:g} um is under 0.84 um, so the halved pair would have no model")
+    for pair_l in table.devices[PFET]["lengths"]:
+        pair_l = float(pair_l)
+        if pair_l < 0.35:
+            continue
+        try:
+            rt = solve_rt(table, design, typical, pair_l, gm_high)
+            core = _core(design, pair_l, rt)
+            vds0 = relations.operating_point(
+                table, typical, core, relations.ibias_for_gm(table, typical, core, gm_low, rt)).vds0
+        except (ClosureError, kit.KitError):
+            continue
+        score = abs(math.log(vds0 / vds0_target))
+        if best is None or score < best[0]:
+            best = (score, pair_l, rt, vds0)
+    if best is None:
+        raise ClosureError(f"pair: no length of the kit table reaches {fc_low / 1e3:g} to {fc_high / 1e3:g} kHz "
+                           f"at {typical.name}")
+    _, pair_l, rt_typ, vds0_low = best
+
+    # R_T as equal series segments of the typical sheet
+    sheet, end = table.sheet("typ", 27)
+    segment_l = round(((rt_typ / rt_units) - end) / sheet * 0.35, 2)
+    rt_squares = rt_units * segment_l / 0.35
+    rt_typ = sheet * rt_squares + end * rt_units
+
+    # offset budget at the bottom of the band
+    core = _core(design, pair_l, rt_typ)
+    ibias_low_typ = relations.ibias_for_gm(table, typical, core, gm_low, rt_typ)
+    vds0_low = rt_typ * ibias_low_typ
+    sigma, sigma_terms = tia_offset_sigma(table, design, typical, ibias_low_typ)
+    budget = _get(design, "transconductor.offset_fraction_max", float) * vds0_low
+    if OFFSET_SIGMAS * sigma > budget:
+        raise ClosureError(f"offset: {OFFSET_SIGMAS:g} sigma of the TIA offset is {OFFSET_SIGMAS * sigma * 1e3:.2f} mV, "
+                           f"above {budget * 1e3:.2f} mV (15 % of V_DS0) at 1 kHz at {typical.name}")
+
+    # tuning range over every corner and crossing
+    corners = {}
+    for corner in design["_corners"] + design["_crossings"]:
+        rt = relations.rt_at(table, corner, rt_typ, rt_squares, rt_units)
+        core = _core(design, pair_l, rt)
+        c_scale = _cap_scale(table, corner, unit_side)
+        ends = {}
+        for tag, gm in (("1khz", gm_low), ("10khz", gm_high)):
+            ibias = relations.ibias_for_gm(table, corner, core, gm * c_scale, rt)
+            ends[tag] = (ibias,) + _point_record(table, corner, core, ibias, c_scale, c1, c2)
+        corners[corner.name] = (corner, core, rt, c_scale, ends)
+    ibias_lo = min(entry[4]["1khz"][0] for entry in corners.values()) / margin
+    ibias_hi = max(entry[4]["10khz"][0] for entry in corners.values()) * margin
+
+    # headroom at the ends of the datasheet range, and the input window over the band
+    records = {}
+    for name, (corner, core, rt, c_scale, ends) in corners.items():
+        extremes = {}
+        for tag, ibias in (("lo", ibias_lo), ("hi", ibias_hi)):
+            low, high = relations.ibias_span(table, core, rt)
+            if not low <= ibias <= high:
+                raise ClosureError(f"range: ibias {ibias * 1e9:.2f} nA puts V_DS0 at {rt * ibias * 1e3:.1f} mV, outside "
+                                   f"the kit table, at {name}")
+            point, window, fc = _point_record(table, corner, core, ibias, c_scale, c1, c2)
+            if point.vds0 >= point.vov:
+                raise ClosureError(f"range: the pair leaves the triode region at ibias {ibias * 1e9:.1f} nA "
+                                   f"(V_DS0 {point.vds0 * 1e3:.0f} mV, V_ov {point.vov * 1e3:.0f} mV) at {name}")
+            extremes[tag] = (point, window, fc)
+        records[name] = (corner, rt, c_scale, ends, extremes)
+
+    band_low = max(max(ends[tag][2].low for tag in ends) for _, _, _, ends, _ in records.values())
+    band_high = min(min(ends[tag][2].high for tag in ends) for _, _, _, ends, _ in records.values())
+    vcm = round((band_low + band_high) / 2.0, 3)
+    for name, (corner, rt, c_scale, ends, _) in records.items():
+        for tag, entry in ends.items():
+            window = entry[2]
+            if window.width < swing:
+                raise ClosureError(f"window: the input window at {tag} is {window.width * 1e3:.0f} mV "
+                                   f"({window.low:.3f} to {window.high:.3f} V), narrower than the "
+                                   f"{swing * 1e3:.0f} mV common-mode swing, at {name}")
+            if not (window.low + swing / 2 <= vcm <= window.high - swing / 2):
+                raise ClosureError(f"window: the input common mode {vcm:.3f} V with {swing * 1e3:.0f} mV of swing "
+                                   f"leaves the window {window.low:.3f} to {window.high:.3f} V at {tag}, at {name}")
+
+    return {"pair_l": pair_l, "rt_ohm": rt_typ, "rt_segment_l": segment_l, "rt_units": rt_units,
+            "ibias_lo": ibias_lo, "ibias_hi": ibias_hi, "vcm": vcm, "c1": c1, "c2": c2,
+            "gm_low": gm_low, "gm_high": gm_high, "vds0_low": vds0_low, "offset_sigma": sigma,
+            "offset_terms": sigma_terms, "records": records, "typical": typical.name}
+
+
+def _device(model, geometry, units=None):
+    entry = {"model": model, "w": geometry.w, "l": geometry.l, "units": units or geometry.units}
+    if geometry.stack > 1:
+        entry["stack"] = geometry.stack
+    return entry
+
+
+def devices(design, result):
+    fixed = lambda name, units=1: _geometry(design, name, units)
+    mirror_p, mirror_n = fixed("mirror_p"), fixed("mirror_n")
+    tail_ratio = _get(design, "transconductor.tail_ratio", int)
+    division = _get(design, "transconductor.division", int)
+    pair = _get(design, "transconductor.pair", dict)
+    pair = Geometry(float(pair["w"]), result["pair_l"], int(pair["units"]))
+    tia, cascode, fold = fixed("tia_input", 2), fixed("fold_cascode"), fixed("fold_mirror")
+    conveyor, output = fixed("conveyor"), fixed("output_fold")
+    switch_n, switch_p, inverter_p = fixed("switch_n"), fixed("switch_p"), fixed("inverter_p")
+    table = {
+        "MPD": _device(PFET, mirror_p), "MP0": _device(PFET, mirror_p, tail_ratio + 1), "MPN": _device(PFET, mirror_p),
+        "MSA": _device(PFET, fixed("tia_load")), "MSB": _device(PFET, fixed("tia_load")),
+        "MSC": _device(PFET, fixed("tia_load"), 2),
+        "MND": _device(NFET, mirror_n), "MNT": _device(NFET, mirror_n), "MNTAIL": _device(NFET, mirror_n, TIA_TAIL_UNITS),
+        "MNC": _device(NFET, mirror_n), "MCD": _device(PFET, fixed("cascode_bias")),
+        "MNL": _device(NFET, Geometry(round(mirror_n.w * LOAD_REFERENCE_RATIO, 3), mirror_n.l)),
+        "MPL": _device(PFET, fixed("tia_load")),
+        "M1": _device(PFET, pair), "M2": _device(PFET, pair),
+        "RT": {"model": "res_high_po_0p35", "w": 0.35, "l": result["rt_segment_l"], "units": result["rt_units"]},
+        "MA": _device(NFET, tia), "MB": _device(NFET, tia), "MC": _device(NFET, tia, 2 * tia.units),
+        "MKA": _device(PFET, cascode), "MKB": _device(PFET, cascode),
+        "MKC1": _device(PFET, cascode), "MKC2": _device(PFET, cascode),
+        "MDA": _device(NFET, fold), "MDB": _device(NFET, fold), "MNA": _device(NFET, fold), "MNB": _device(NFET, fold),
+        "M3": _device(NFET, conveyor, division), "M4": _device(NFET, conveyor, division),
+        "M5": _device(NFET, conveyor), "M6": _device(NFET, conveyor),
+        "M7": _device(PFET, output), "M8": _device(PFET, output),
+        "CO1": _device(NFET, fixed("compensation_out", 2)), "CO2": _device(NFET, fixed("compensation_out", 2)),
+        "CS": _device(NFET, fixed("compensation_s", 4)),
+        "MEP": _device(SWITCH_P, switch_p), "MEPL": _device(SWITCH_P, switch_p),
+        "MIP": _device(SWITCH_P, inverter_p), "MIN": _device(SWITCH_N, switch_n),
+        "MEN": _device(SWITCH_N, switch_n), "MEO1": _device(SWITCH_N, switch_n), "MEO2": _device(SWITCH_N, switch_n),
+        "MEOUT": _device(SWITCH_N, switch_n),
+    }
+    return table
+
+
+def _number(value):
+    return f"{value:.5g}"
+
+
+def render(design, table_path, result, table):
+    lines = [f"# generated by boxtune size from {design['_path']} and {table_path}; do not edit", ""]
+    lines += ["[design]", f'name = "{design["name"]}"', f'kit = "{kit.KIT}"', ""]
+    lines += ["[filter]",
+              f"c1_pf = {_number(result['c1'] * 1e12)}",
+              f"c2_pf = {_number(result['c2'] * 1e12)}",
+              f"gm_1khz_ns = {_number(result['gm_low'] * 1e9)}",
+              f"gm_10khz_ns = {_number(result['gm_high'] * 1e9)}",
+              f"vcm = {_number(result['vcm'])}",
+              f"ibias_lo_na = {_number(result['ibias_lo'] * 1e9)}",
+              f"ibias_hi_na = {_number(result['ibias_hi'] * 1e9)}",
+              f"tuning_range = {_number(result['ibias_hi'] / result['ibias_lo'])}", ""]
+    lines += ["[transconductor]",
+              f"division = {_get(design, 'transconductor.division', int)}",
+              f"tail_ratio = {_get(design, 'transconductor.tail_ratio', int)}",
+              f"rt_ohm = {_number(result['rt_ohm'])}",
+              f"vds0_1khz_mv = {_number(result['vds0_low'] * 1e3)}",
+              f"tia_offset_sigma_mv = {_number(result['offset_sigma'] * 1e3)}"]
+    lines += [f"tia_offset_{name.replace(' ', '_')}_mv = {_number(value * 1e3)}"
+              for name, value in result["offset_terms"].items()]
+    lines.append("")
+
+    # one table a corner: the band ends and the ends of the tuning range
+    for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
+        kind = "corner" if any(corner == entry for entry in design["_corners"]) else "crossing"
+        lines += [f"[{kind}.{name}]",
+                  f'process = "{corner.process}"', f"vdd = {_number(corner.vdd)}", f"temp = {_number(corner.temp)}",
+                  f'res = "{corner.res}"', f'cap = "{corner.cap}"', f"rt_ohm = {_number(rt)}"]
+        for tag, (ibias, point, window, fc) in ends.items():
+            lines += [f"ibias_{tag}_na = {_number(ibias * 1e9)}",
+                      f"vds0_{tag}_mv = {_number(point.vds0 * 1e3)}",
+                      f"vsg_{tag} = {_number(point.vsg)}",
+                      f"window_{tag} = [{_number(window.low)}, {_number(window.high)}]",
+                      f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
+        for tag, (point, window, fc) in extremes.items():
+            lines += [f"fc_ibias_{tag}_khz = {_number(fc / 1e3)}",
+                      f"vds0_ibias_{tag}_mv = {_number(point.vds0 * 1e3)}",
+                      f"window_ibias_{tag} = [{_number(window.low)}, {_number(window.high)}]"]
+        lines.append("")
+
+    lines.append("# every device: model, w and l of one unit in um, units in parallel, stack in series")
+    for name, entry in table.items():
+        lines += [f"[gm_ota.{name}]", f'model = "{entry["model"]}"', f"w = {_number(entry['w'])}",
+                  f"l = {_number(entry['l'])}", f"units = {entry['units']}"]
+        lines += [f"stack = {entry['stack']}"] if "stack" in entry else []
+        lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def run(design_path, table_path="kit/sky130.toml", out_path=None):
+    design = read_design(design_path)
+    table = kit.Table.load(table_path)
+    result = size(design, table)
+    text = render(design, table_path, result, devices(design, result))
+    out = Path(out_path or Path(design_path).with_suffix(".sizing.toml"))
+    out.write_text(text)
+    return out, result
+
+
+def load(path):
+    """The committed sizing, for the renderers and the layout writer."""
+    sizing = _read_toml(path, "sizing")
+    for key in ("design", "filter", "transconductor", "gm_ota"):
+        if key not in sizing:
+            raise DesignError(f"sizing {path} has no [{key}]")
+    return sizing

@@ -1,0 +1,80 @@
+* gm_ota: triode-pair transconductor with three-input amplifier, rendered by boxtune netlist from {{ sizing_path }}
+{%- macro mos(name, d, g, s, b) -%}
+{%- set dev = cell[name] -%}
+{%- set stack = dev.stack | default(1) -%}
+{%- for k in range(dev.units) %}
+{%- if stack == 1 %}
+x{{ name | lower }}_{{ k }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }} nf=1
+{%- else %}
+{%- for j in range(stack) %}
+{%- set top = d if j == 0 else "%s_%d_%d" % (name | lower, k, j) %}
+{%- set bottom = s if j == stack - 1 else "%s_%d_%d" % (name | lower, k, j + 1) %}
+x{{ name | lower }}_{{ k }}_{{ j }} {{ top }} {{ g }} {{ bottom }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }} nf=1
+{%- endfor %}
+{%- endif %}
+{%- endfor -%}
+{%- endmacro %}
+
+.subckt gm_ota inp inn out ib en vdd vss
+
+* bias mirrors
+{{ mos("MPD", "ib", "ib", "vdd", "vdd") }}
+{{ mos("MP0", "s", "ib", "vdd", "vdd") }}
+{{ mos("MPN", "vbn", "ib", "vdd", "vdd") }}
+{{ mos("MND", "vbn", "vbn", "vss", "vss") }}
+{{ mos("MNT", "r", "vbn", "vss", "vss") }}
+{{ mos("MNTAIL", "t", "vbn", "vss", "vss") }}
+{{ mos("MNC", "vcp", "vbn", "vss", "vss") }}
+{{ mos("MCD", "vcp", "vcp", "vdd", "vdd") }}
+{{ mos("MNL", "vbl", "vbn", "vss", "vss") }}
+{{ mos("MPL", "vbl", "vbl", "vdd", "vdd") }}
+
+* triode pair, wells tied to s
+{{ mos("M1", "d1", "inn", "s", "s") }}
+{{ mos("M2", "d2", "inp", "s", "s") }}
+
+* reference level r = s - R_T I_T
+{%- set rt = cell["RT"] %}
+{%- for k in range(rt.units) %}
+xrt_{{ k }} {{ "s" if k == 0 else "rt_%d" % k }} {{ "r" if k == rt.units - 1 else "rt_%d" % (k + 1) }} vss sky130_fd_pr__{{ rt.model }} l={{ rt.l }}
+{%- endfor %}
+
+* three-input amplifier, folded
+{{ mos("MSA", "xa", "vbl", "vdd", "vdd") }}
+{{ mos("MSB", "xb", "vbl", "vdd", "vdd") }}
+{{ mos("MSC", "xc", "vbl", "vdd", "vdd") }}
+{{ mos("MA", "xa", "d1", "t", "vss") }}
+{{ mos("MB", "xb", "d2", "t", "vss") }}
+{{ mos("MC", "xc", "r", "t", "vss") }}
+{{ mos("MKA", "fa", "vcp", "xa", "vdd") }}
+{{ mos("MKB", "fb", "vcp", "xb", "vdd") }}
+{{ mos("MKC1", "o1", "vcp", "xc", "vdd") }}
+{{ mos("MKC2", "o2", "vcp", "xc", "vdd") }}
+{{ mos("MDA", "fa", "fa", "vss", "vss") }}
+{{ mos("MDB", "fb", "fb", "vss", "vss") }}
+{{ mos("MNA", "o1", "fa", "vss", "vss") }}
+{{ mos("MNB", "o2", "fb", "vss", "vss") }}
+
+* conveyors, 1/N copies and output fold
+{{ mos("M3", "d1", "o1", "vss", "vss") }}
+{{ mos("M4", "d2", "o2", "vss", "vss") }}
+{{ mos("M5", "f", "o1", "vss", "vss") }}
+{{ mos("M6", "out", "o2", "vss", "vss") }}
+{{ mos("M7", "f", "f", "vdd", "vdd") }}
+{{ mos("M8", "out", "f", "vdd", "vdd") }}
+
+* compensation
+{{ mos("CO1", "vss", "o1", "vss", "vss") }}
+{{ mos("CO2", "vss", "o2", "vss", "vss") }}
+{{ mos("CS", "vss", "s", "vss", "vss") }}
+
+* enable: bias rails and conveyor gates to their off rails, output to vss
+{{ mos("MIP", "enb", "en", "vdd", "vdd") }}
+{{ mos("MIN", "enb", "en", "vss", "vss") }}
+{{ mos("MEP", "ib", "en", "vdd", "vdd") }}
+{{ mos("MEPL", "vbl", "en", "vdd", "vdd") }}
+{{ mos("MEN", "vbn", "enb", "vss", "vss") }}
+{{ mos("MEO1", "o1", "enb", "vss", "vss") }}
+{{ mos("MEO2", "o2", "enb", "vss", "vss") }}
+{{ mos("MEOUT", "out", "enb", "vss", "vss") }}
+.ends gm_ota

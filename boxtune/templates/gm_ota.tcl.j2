@@ -1,0 +1,41 @@
+# {{ cell }} written by boxtune layout from {{ sizing_path }}, {{ "%.0f" | format(area) }} um2
+drc off
+snap internal
+cellname create {{ cell }}
+load {{ cell }}
+
+# device generators
+{% for name, generator, parameters in cells %}
+set cells({{ name }}) [magic::gencell_makecell {{ generator }} {{ parameters }}]
+{% endfor %}
+
+# instances, by the origin of each device cell
+{% for name, instance, x, y, orientation in instances %}
+box values 0 0 0 0
+getcell $cells({{ name }}) {% if orientation %}{{ orientation }} {% endif %}child 0 0 parent {{ x }} {{ y }}
+identify {{ instance }}
+{% endfor %}
+
+# wells, rails and wires
+{% for layer, x1, y1, x2, y2 in shapes %}
+box values {{ x1 }} {{ y1 }} {{ x2 }} {{ y2 }}
+paint {{ layer }}
+{% endfor %}
+
+# vias
+{% for layer, x1, y1, x2, y2 in vias %}
+box values {{ x1 }} {{ y1 }} {{ x2 }} {{ y2 }}
+paint {{ layer }}
+{% endfor %}
+
+# ports
+{% for text, layer, x1, y1, x2, y2 in labels %}
+box values {{ x1 }} {{ y1 }} {{ x2 }} {{ y2 }}
+label {{ text }} c {{ layer }}
+port make {{ loop.index }}
+{% endfor %}
+
+select top cell
+gds write {{ cell }}.gds
+puts "gds written"
+quit -noprompt

@@ -1,0 +1,138 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from boxtune import kit, relations, sizing
+from boxtune.relations import Corner, Core, Geometry
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+class FlatTable:
+    """A kit table with one beta and one V_T, for hand calculations."""
+    vds_grid = [0.002, 0.4]
+
+    def __init__(self, beta_square=40e-6, vt=0.45, gm_id=20.0, vgs_n=0.55):
+        self.beta_square, self.vt_value, self.gm_id, self.vgs_n = beta_square, vt, gm_id, vgs_n
+
+    def beta(self, device, process, temp, l, density, vds):
+        return self.beta_square
+
+    def vgs(self, device, process, temp, l, density, vds):
+        if device == relations.NFET:
+            return self.vgs_n
+        beta = self.beta_square
+        return self.vt_value + density / (2 * beta * vds) + vds / 2
+
+    def vt(self, device, process, temp, l):
+        return self.vt_value
+
+    def gm_id_sat(self, device, process, temp, l, density):
+        return self.gm_id
+
+
+def core(rt_ohm=1e6):
+    return Core(pair=Geometry(1.0, 4.0, 2), tail=Geometry(3.0, 8.0, 9), tia_load=Geometry(18.8, 20.0, 1, 2),
+                tia_input=Geometry(9.0, 8.0, 2), output_sink=Geometry(3.0, 4.0), tia_tail=Geometry(1.0, 8.0, 4),
+                rt_ohm=rt_ohm, tail_ratio=8.0, division=3.0)
+
+
+def test_gm_and_overdrive_by_hand():
+    table = FlatTable()
+    point = relations.operating_point(table, Corner("tt", "tt", 1.4, 27), core(), 10e-9)
+    beta = 40e-6 * 2 * 1.0 / 4.0
+    assert point.vds0 == pytest.approx(0.010)
+    assert point.gm == pytest.approx(beta * 0.010 / 3, rel=1e-9)
+    assert point.gm == pytest.approx(6.6667e-8, rel=1e-4)
+    assert point.vov == pytest.approx(80e-9 / (2 * beta * 0.010) + 0.005, rel=1e-9)
+    assert point.vov == pytest.approx(0.205, rel=1e-6)
+
+
+def test_gm_for_fc_by_hand():
+    assert relations.gm_for_fc(1e3, 12e-12, 6e-12) == pytest.approx(53.31e-9, rel=1e-3)
+
+
+def test_input_window_at_ss_cold_by_hand():
+    table = FlatTable(gm_id=25.0)
+    corner = Corner("ss_cold", "ss", 1.33, -40, "high", "high")
+    point = relations.operating_point(table, corner, core(), 10e-9)
+    window = relations.input_window(table, corner, core(), point)
+    floor = 3 * relations.thermal_voltage(-40)
+    assert floor == pytest.approx(0.0603, abs=2e-4)
+    sat = max(2 / 25.0, floor)
+    assert window.high_tail == pytest.approx(1.33 - sat - point.vsg)
+    assert window.high_tia == pytest.approx(1.33 - sat + 0.45 - point.vsg)
+    assert window.low_sink == pytest.approx(sat)
+    assert window.low_tia == pytest.approx(0.55 + sat + 0.010 - point.vsg)
+    assert window.high == pytest.approx(min(window.high_tail, window.high_tia))
+    assert window.low == pytest.approx(max(window.low_sink, window.low_tia))
+
+
+def test_saturation_floor_takes_the_larger_in_both_orders():
+    corner = Corner("tt", "tt", 1.4, 27)
+    strong = FlatTable(gm_id=5.0)
+    weak = FlatTable(gm_id=30.0)
+    assert relations.saturation_voltage(strong, relations.PFET, corner, Geometry(1, 1), 1e-9) == pytest.approx(0.4)
+    assert relations.saturation_voltage(weak, relations.PFET, corner, Geometry(1, 1), 1e-9) == pytest.approx(
+        3 * relations.thermal_voltage(27))
+
+
+def test_bisection_reaches_the_target():
+    table = FlatTable()
+    corner = Corner("tt", "tt", 1.4, 27)
+    ibias = relations.ibias_for_gm(table, corner, core(), 20e-9, 1e6)
+    assert relations.operating_point(table, corner, core(), ibias).gm == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_unreachable_gm_is_refused_with_the_corner():
+    with pytest.raises(relations.ClosureError, match="range.*at tt"):
+        relations.ibias_for_gm(FlatTable(), Corner("tt", "tt", 1.4, 27), core(), 1e-3, 1e6)
+
+
+def test_missing_design_fails():
+    with pytest.raises((sizing.DesignError, kit.KitError)):
+        sizing.read_design(CASES / "no_such_design.toml")
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text((CASES / "kit_garbled.toml").read_text())
+    with pytest.raises((sizing.DesignError, kit.KitError)):
+        sizing.read_design(path)
+
+
+def test_design_naming_nokit_is_refused(tmp_path):
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"')
+    path = tmp_path / "nokit.toml"
+    path.write_text(text)
+    with pytest.raises(kit.KitError, match="nokit"):
+        sizing.read_design(path)
+
+
+def test_missing_and_garbled_kit_table_fail(tmp_path):
+    design = sizing.read_design(ROOT / "designs" / "wurx_lpf.toml")
+    with pytest.raises(kit.KitError):
+        kit.Table.load(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("kit = \"sky130\"\n[[device\n")
+    with pytest.raises(kit.KitError):
+        kit.Table.load(tmp_path / "garbled.toml")
+
+
+def test_narrow_window_is_refused_naming_the_corner(tmp_path):
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace("signal_vpp = 0.200", "signal_vpp = 0.400")
+    path = tmp_path / "wide_signal.toml"
+    path.write_text(text.replace('limits = "signoff/biquad.limits.toml"',
+                                 f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"'))
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    with pytest.raises(relations.ClosureError, match="window.*at "):
+        sizing.size(sizing.read_design(path), table)
+
+
+def test_committed_sizing_is_what_the_sizing_writes(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out, result = sizing.run("designs/wurx_lpf.toml", "kit/sky130.toml", tmp_path / "sizing.toml")
+    assert out.read_text() == (ROOT / "designs" / "wurx_lpf.sizing.toml").read_text()
+    assert 0.15 * result["vds0_low"] >= sizing.OFFSET_SIGMAS * result["offset_sigma"]
