@@ -17,7 +17,7 @@ netlist:
 	$(BOXTUNE) netlist $(SIZING)
 
 benches:
-	@echo "benches: no bench is built yet (signoff/pending lists the gm bench)"
+	$(BOXTUNE) benches $(SIZING)
 
 layout:
 	$(BOXTUNE) layout $(SIZING)
@@ -30,5 +30,5 @@ rebuilt:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist benches layout
 	signoff run signoff/biquad.toml

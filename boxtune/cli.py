@@ -1,7 +1,8 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import kit, relations, render, sizing, spice
+from . import crossings, kit, loops, relations, render, sizing, spice, sweep
 
 
 def _kit(args):
@@ -21,11 +22,62 @@ def _netlist(args):
     return 0
 
 
+def _benches(args):
+    for path in render.benches(args.sizing, args.out):
+        print(f"boxtune benches: wrote {path}")
+    return 0
+
+
+def _loops(args):
+    rows = loops.run(args.sizing, args.design, args.limits, args.jobs)
+    committed = sizing.load(args.sizing)
+    fc = {(name, end): committed["corner"][name][f"fc_ibias_{end}_khz"] * 1e3
+          for name in loops.CORNERS for end in ("lo", "hi")}
+    text = loops.report(rows, fc)
+    out = loops.BUILD / "report.md"
+    out.write_text(text)
+    print(text, end="")
+    missed = [row for row in rows if row[4].phase_margin_deg < loops.target(row[0])]
+    print(f"boxtune loops: {len(rows) - len(missed)} of {len(rows)} points meet their phase margin; wrote {out}")
+    return 0
+
+
+def _sweep(args):
+    rows = sweep.run(args.sizing, args.design, args.limits, args.jobs)
+    print("| corner | point | ibias (nA) | " + " | ".join(sweep.NAMES) + " |")
+    print("|---|---|---|" + "---|" * len(sweep.NAMES))
+    for row in rows:
+        cells = [f"{row.values[name]:.3g}" if name.endswith("_pct") else f"{row.values[name] * 1e3:.1f}"
+                 for name in sweep.NAMES]
+        print(f"| {row.corner} | {row.point} | {row.ibias * 1e9:.4g} | " + " | ".join(cells) + " |")
+    print("boxtune sweep: voltages in mV over the input common mode plus and minus "
+          f"{sweep.SPAN * 1e3:.0f} mV, deviation of V_DS0 in percent")
+    return 0
+
+
+def _crossings(args):
+    rows = crossings.run(args.sizing, args.design, args.jobs, args.only, args.netlist)
+    command = f"boxtune crossings {args.sizing}" + (f" --netlist {args.netlist}" if args.netlist else "")
+    text = crossings.report(rows, command, args.netlist)
+    if args.out:
+        Path(args.out).write_text(text)
+    print(text, end="")
+    missed = [row for row in rows if row.misses]
+    print(f"boxtune crossings: {len(rows) - len(missed)} of {len(rows)} corners reach 1 and 10 kHz")
+    return 0
+
+
 def _layout(args):
     from . import layout
     layout.run(args.sizing, args.out)
-    print(f"boxtune layout: wrote {args.out}/gm_ota.gds")
+    print("boxtune layout: wrote " + ", ".join(f"{args.out}/{name}.gds" for name in layout.CELLS))
     return 0
+
+
+def _errors():
+    from . import layout
+    return (kit.KitError, sizing.DesignError, relations.ClosureError, spice.SpiceError, loops.LoopError,
+            sweep.SweepError, layout.LayoutError, crossings.CrossingError)
 
 
 def main(argv=None):
@@ -45,6 +97,30 @@ def main(argv=None):
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/netlist")
     step.set_defaults(run=_netlist)
+    step = commands.add_parser("benches", help="render the ngspice benches from the committed sizing")
+    step.add_argument("sizing")
+    step.add_argument("-o", "--out", default="build/benches")
+    step.set_defaults(run=_benches)
+    step = commands.add_parser("loops", help="loop gain of the V_DS0 loops at both ends of the range")
+    step.add_argument("sizing")
+    step.add_argument("--design", default="designs/wurx_lpf.toml")
+    step.add_argument("--limits", default="signoff/biquad.limits.toml")
+    step.add_argument("--jobs", type=int, default=2)
+    step.set_defaults(run=_loops)
+    step = commands.add_parser("sweep", help="DC sweep of the input common mode at the cold corners")
+    step.add_argument("sizing")
+    step.add_argument("--design", default="designs/wurx_lpf.toml")
+    step.add_argument("--limits", default="signoff/biquad.limits.toml")
+    step.add_argument("--jobs", type=int, default=2)
+    step.set_defaults(run=_sweep)
+    step = commands.add_parser("crossings", help="the look bench at every corner and crossing, untied")
+    step.add_argument("sizing")
+    step.add_argument("--design", default="designs/wurx_lpf.toml")
+    step.add_argument("--jobs", type=int, default=2)
+    step.add_argument("--only", nargs="*")
+    step.add_argument("--netlist", help="an extracted netlist of lpf_biquad, from signoff extract")
+    step.add_argument("-o", "--out")
+    step.set_defaults(run=_crossings)
     step = commands.add_parser("layout", help="write the Magic Tcl and run Magic")
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/layout")
@@ -52,7 +128,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, sizing.DesignError, relations.ClosureError, spice.SpiceError) as error:
+    except _errors() as error:
         print(f"boxtune {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -42,6 +42,10 @@ class KitError(ValueError):
     pass
 
 
+class Unreached(KitError):
+    """A density below the current that the device carries at V_GS = 0."""
+
+
 # design
 
 def _need(table, key, kind, where):
@@ -117,11 +121,11 @@ def read_design(path):
         device = _need(entry, "device", str, place)
         if device not in MOS:
             raise KitError(f"{place}: unknown device {device!r}, known: {', '.join(MOS)}")
-        if device in [item["device"] for item in mos]:
-            raise KitError(f"{place}: device {device} is listed twice")
         w = _need(entry, "w", float, place)
         if w <= 0:
             raise KitError(f"{place}: w must be above zero")
+        if any(item["device"] == device and _same(item["w"], w) for item in mos):
+            raise KitError(f"{place}: device {device} at w {w:g} is listed twice")
         mos.append({"device": device, "w": w, "lengths": _numbers(entry, "lengths", place, positive=True)})
 
     res = _need(block, "res", dict, where)
@@ -240,9 +244,9 @@ def mos_tables(raw, benches, process, temp):
     tables = []
     groups = {}
     for bench in benches:
-        groups.setdefault((bench.device, bench.l), {})[bench.vds] = bench
-    for (device, l), by_vds in groups.items():
-        where = f"{device} L {l:g} at {process}, {temp:g} C"
+        groups.setdefault((bench.device, bench.w, bench.l), {})[bench.vds] = bench
+    for (device, w, l), by_vds in groups.items():
+        where = f"{device} W {w:g} L {l:g} at {process}, {temp:g} C"
         first, beta, vgs = [], [], []
         vt = None
         for vds in VDS:
@@ -282,7 +286,8 @@ def mos_tables(raw, benches, process, temp):
         if min(gds_sat) <= 0 or min(gm_id_sat) <= 0:
             raise KitError(f"{where}: gds or gm is not positive in saturation")
 
-        tables.append({"device": device, "process": process, "temp": temp, "l": l, "vt": vt, "sat_first": sat_first,
+        tables.append({"device": device, "w": w, "process": process, "temp": temp, "l": l, "vt": vt,
+                       "sat_first": sat_first,
                        "gds_sat": gds_sat, "gm_id_sat": gm_id_sat, "first": first, "beta": beta, "vgs": vgs})
     return tables
 
@@ -320,11 +325,11 @@ def passive_temps(design):
     return sorted(set(design["temps"]) | set(TEMPCO_TEMPS))
 
 
-def passive_deck(design, corner):
+def passive_deck(design, corner, process="tt"):
     res_model = f"sky130_fd_pr__{design['res']}"
     cap_model = f"sky130_fd_pr__{design['cap']}"
-    lines = [f"* boxtune kit: passives at res {corner}, cap {corner}",
-             *spice.header("tt", CAP_TEMP, corner, corner), ""]
+    lines = [f"* boxtune kit: passives at {process}, res {corner}, cap {corner}",
+             *spice.header(process, CAP_TEMP, corner, corner), ""]
     for index, length in enumerate(RES_LENGTHS, 1):
         lines += [f"vr{index} r{index} 0 dc {RES_VOLTS:g}", f"xr{index} r{index} 0 0 {res_model} l={length:g}"]
     for index, side in enumerate(CAP_SIDES, 1):
@@ -347,12 +352,12 @@ def passive_deck(design, corner):
     return "\n".join(lines) + "\n", names
 
 
-def run_passive(design, corner):
-    deck, names = passive_deck(design, corner)
-    found = spice.values(spice.run(deck, BUILD / f"passive_{corner}"), names)
+def run_passive(design, corner, process="tt"):
+    deck, names = passive_deck(design, corner, process)
+    found = spice.values(spice.run(deck, BUILD / f"passive_{process}_{corner}"), names)
     for name, value in found.items():
         if value <= 0:
-            raise KitError(f"passives at {corner}: {name} = {value:g} is not positive")
+            raise KitError(f"passives at {process}, {corner}: {name} = {value:g} is not positive")
 
     w = RES[design["res"]]
     sheet, end = {}, {}
@@ -362,7 +367,7 @@ def run_passive(design, corner):
     low, middle, high = TEMPCO_TEMPS
     tempco = (sheet[high] - sheet[low]) / ((high - low) * sheet[middle])
     area, perimeter = mim_fit(CAP_SIDES, [found["c1"], found["c2"]])
-    return {"corner": corner, "sheet_ohm": [sheet[temp] for temp in design["temps"]],
+    return {"corner": corner, "process": process, "sheet_ohm": [sheet[temp] for temp in design["temps"]],
             "end_ohm": [end[temp] for temp in design["temps"]], "tempco": tempco,
             "area_ff_um2": area, "perimeter_ff_um": perimeter}
 
@@ -421,7 +426,8 @@ def write_table(design, design_name, mos, passives):
                   f'polarity = "{MOS[entry["device"]]}"', f"w = {number(entry['w'])}",
                   f"lengths = {_array(entry['lengths'])}"]
     for table in mos:
-        lines += ["", "[[mos]]", f'device = "{table["device"]}"', f'process = "{table["process"]}"',
+        lines += ["", "[[mos]]", f'device = "{table["device"]}"', f"w = {number(table['w'])}",
+                  f'process = "{table["process"]}"',
                   f"temp = {_temp(table['temp'])}", f"l = {number(table['l'])}", f"vt = {number(table['vt'])}",
                   f"sat_first = {table['sat_first']}", f"gds_sat = {_array(table['gds_sat'])}",
                   f"gm_id_sat = {_array(table['gm_id_sat'])}", f"first = {_array(table['first'], str)}",
@@ -431,12 +437,13 @@ def write_table(design, design_name, mos, passives):
               f"w = {number(RES[design['res']])}", f"lengths = {_array(RES_LENGTHS)}",
               f"tempco_temps = {_array(TEMPCO_TEMPS, _temp)}"]
     for corner in passives:
-        lines += ["", "[[res.corner]]", f'corner = "{corner["corner"]}"', f"sheet_ohm = {_array(corner['sheet_ohm'])}",
+        lines += ["", "[[res.corner]]", f'corner = "{corner["corner"]}"', f'process = "{corner["process"]}"',
+                  f"sheet_ohm = {_array(corner['sheet_ohm'])}",
                   f"end_ohm = {_array(corner['end_ohm'])}", f"tempco = {number(corner['tempco'])}"]
     lines += ["", "[cap]", f'device = "{design["cap"]}"', f'model = "sky130_fd_pr__{design["cap"]}"',
               f"sides = {_array(CAP_SIDES)}", f"temp = {_temp(CAP_TEMP)}", f"frequency = {number(FREQUENCY)}"]
     for corner in passives:
-        lines += ["", "[[cap.corner]]", f'corner = "{corner["corner"]}"',
+        lines += ["", "[[cap.corner]]", f'corner = "{corner["corner"]}"', f'process = "{corner["process"]}"',
                   f"area_ff_um2 = {number(corner['area_ff_um2'])}",
                   f"perimeter_ff_um = {number(corner['perimeter_ff_um'])}"]
     return "\n".join(lines) + "\n"
@@ -459,12 +466,14 @@ def run(design_path, out_path, jobs=2):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         transistors = [pool.submit(run_mos, design, process, temp)
                        for process in design["processes"] for temp in design["temps"]]
-        passives = [pool.submit(run_passive, design, corner) for corner in spice.PASSIVE_CORNERS]
+        # the transistor corner files of the combined library move the resistors too, so passives run at each
+        passives = [pool.submit(run_passive, design, corner, process)
+                    for process in design["processes"] for corner in spice.PASSIVE_CORNERS]
         mos = [table for future in transistors for table in future.result()]
         passives = [future.result() for future in passives]
 
-    order = {entry["device"]: index for index, entry in enumerate(design["mos"])}
-    mos.sort(key=lambda table: (order[table["device"]], design["processes"].index(table["process"]),
+    order = {(entry["device"], entry["w"]): index for index, entry in enumerate(design["mos"])}
+    mos.sort(key=lambda table: (order[(table["device"], table["w"])], design["processes"].index(table["process"]),
                                 table["temp"], table["l"]))
     text = write_table(design, _display(design_path), mos, passives)
 
@@ -502,6 +511,18 @@ def _bracket(grid, value, what, log=False):
     return [(upper - 1, 1.0 - weight), (upper, weight)]
 
 
+def _lagrange(xs, ys, x):
+    """The polynomial through every given point, at x."""
+    total = 0.0
+    for index, (xi, yi) in enumerate(zip(xs, ys)):
+        term = yi
+        for other, xj in enumerate(xs):
+            if other != index:
+                term *= (x - xj) / (xi - xj)
+        total += term
+    return total
+
+
 def _same(a, b):
     return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(a)))
 
@@ -515,13 +536,15 @@ class Table:
         self.sat_density = [float(value) for value in data["sat_density"]]
         self.temps = [float(value) for value in data["temps"]]
         self.processes = list(data["processes"])
-        self.devices = {entry["name"]: entry for entry in data["device"]}
+        self.devices = {}
+        for entry in data["device"]:
+            self.devices.setdefault(entry["name"], []).append(entry)
         self.mos = {}
         for entry in data["mos"]:
-            key = (entry["device"], entry["process"], float(entry["temp"]), float(entry["l"]))
+            key = (entry["device"], float(entry["w"]), entry["process"], float(entry["temp"]), float(entry["l"]))
             self.mos[key] = entry
-        self.res = {entry["corner"]: entry for entry in data["res"]["corner"]}
-        self.cap = {entry["corner"]: entry for entry in data["cap"]["corner"]}
+        self.res = {(entry["process"], entry["corner"]): entry for entry in data["res"]["corner"]}
+        self.cap = {(entry["process"], entry["corner"]): entry for entry in data["cap"]["corner"]}
 
     @classmethod
     def load(cls, path):
@@ -554,12 +577,14 @@ class Table:
                            ("temps", self.temps)):
             if not grid or any(b <= a for a, b in zip(grid, grid[1:])) or (name != "temps" and grid[0] <= 0):
                 raise KitError(f"{where}: {name} is not a rising list of values")
-        for device, entry in self.devices.items():
-            for process in self.processes:
-                for temp in self.temps:
-                    for l in entry["lengths"]:
-                        if (device, process, temp, float(l)) not in self.mos:
-                            raise KitError(f"{where} has no {device} at {process}, {temp:g} C, L {l:g}")
+        for device, entries in self.devices.items():
+            for entry in entries:
+                for process in self.processes:
+                    for temp in self.temps:
+                        for l in entry["lengths"]:
+                            if (device, float(entry["w"]), process, temp, float(l)) not in self.mos:
+                                raise KitError(f"{where} has no {device} W {float(entry['w']):g} at {process}, "
+                                               f"{temp:g} C, L {l:g}")
         for key, entry in self.mos.items():
             rows = len(self.vds_grid)
             if not (len(entry["first"]) == len(entry["beta"]) == len(entry["vgs"]) == rows):
@@ -572,33 +597,53 @@ class Table:
             if len(entry["gm_id_sat"]) != stored or first < 0 or first + stored > len(self.sat_density):
                 raise KitError(f"{where}: the saturation values of {key} do not fit sat_density")
             float(entry["vt"])
-        for corner in spice.PASSIVE_CORNERS:
-            if corner not in self.res:
-                raise KitError(f"{where} has no resistor corner {corner}")
-            if corner not in self.cap:
-                raise KitError(f"{where} has no capacitor corner {corner}")
-            if not len(self.res[corner]["sheet_ohm"]) == len(self.res[corner]["end_ohm"]) == len(self.temps):
-                raise KitError(f"{where}: resistor corner {corner} does not hold one value per temperature")
+        for process in self.processes:
+            for corner in spice.PASSIVE_CORNERS:
+                key = (process, corner)
+                if key not in self.res:
+                    raise KitError(f"{where} has no resistor corner {corner} at {process}")
+                if key not in self.cap:
+                    raise KitError(f"{where} has no capacitor corner {corner} at {process}")
+                if not len(self.res[key]["sheet_ohm"]) == len(self.res[key]["end_ohm"]) == len(self.temps):
+                    raise KitError(f"{where}: resistor corner {corner} at {process} does not hold one value per "
+                                   "temperature")
 
-    def _entry(self, device, process, temp, l):
+    def width(self, device, w=None):
+        """The tabulated width of a device: the first one listed, or exactly w."""
         if device not in self.devices:
             raise KitError(f"the kit table holds no device {device!r}; it holds {', '.join(self.devices)}")
+        entries = self.devices[device]
+        if w is None:
+            return entries[0]
+        for entry in entries:
+            if _same(entry["w"], w):
+                return entry
+        raise KitError(f"the kit table holds no W {w:g} of {device}; it holds "
+                       + ", ".join(f"{float(entry['w']):g}" for entry in entries))
+
+    def holds(self, device, w):
+        return device in self.devices and any(_same(entry["w"], w) for entry in self.devices[device])
+
+    def _entry(self, device, process, temp, l, w=None):
+        entry = self.width(device, w)
         if process not in self.processes:
             raise KitError(f"the kit table holds no process {process!r}; it holds {', '.join(self.processes)}")
         temps = [value for value in self.temps if _same(value, temp)]
         if not temps:
             held = ", ".join(f"{value:g}" for value in self.temps)
             raise KitError(f"the kit table holds no temperature {temp:g} C; it holds {held}")
-        lengths = [float(value) for value in self.devices[device]["lengths"] if _same(value, l)]
+        lengths = [float(value) for value in entry["lengths"] if _same(value, l)]
         if not lengths:
-            raise KitError(f"the kit table holds no L {l:g} of {device}; it holds "
-                           + ", ".join(f"{value:g}" for value in self.devices[device]["lengths"]))
-        return self.mos[(device, process, temps[0], lengths[0])]
+            raise KitError(f"the kit table holds no L {l:g} of {device} W {float(entry['w']):g}; it holds "
+                           + ", ".join(f"{value:g}" for value in entry["lengths"]))
+        return self.mos[(device, float(entry["w"]), process, temps[0], lengths[0])]
 
-    def _grid(self, name, device, process, temp, l, density, vds):
-        entry = self._entry(device, process, temp, l)
+    def _grid(self, name, device, process, temp, l, density, vds, w=None):
+        entry = self._entry(device, process, temp, l, w)
         rows = _bracket(self.vds_grid, vds, "|V_DS|")
         columns = _bracket(self.density, density, "density", log=True)
+        if name == "vgs":
+            return self._smooth(entry, device, process, temp, l, rows, columns, density, vds)
         value = 0.0
         for row, row_weight in rows:
             first = entry["first"][row]
@@ -606,64 +651,100 @@ class Table:
             across = 0.0
             for column, weight in columns:
                 if not first <= column < first + len(stored):
-                    raise KitError(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at "
-                                   f"|V_DS| {self.vds_grid[row]:g} V, density {self.density[column]:g} A per square, "
-                                   f"because |V_GS| from 0 to {self.data['vgs_max']:g} V does not reach it")
+                    raise self._unreached(name, device, process, temp, l, row, column)
                 point = float(stored[column - first])
-                across += weight * (math.log(point) if name == "beta" else point)
+                across += weight * math.log(point)
 
             # beta runs close to 1/vds in weak inversion, so gm per square (beta vds) is blended instead
-            if name == "beta":
-                across = math.exp(across) * self.vds_grid[row]
+            across = math.exp(across) * self.vds_grid[row]
             value += row_weight * across
-        return value / float(vds) if name == "beta" else value
+        return value / float(vds)
 
-    def beta(self, device, process, temp, l, density, vds):
+    def _unreached(self, name, device, process, temp, l, row, column):
+        return KitError(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at "
+                        f"|V_DS| {self.vds_grid[row]:g} V, density {self.density[column]:g} A per square, "
+                        f"because |V_GS| from 0 to {self.data['vgs_max']:g} V does not reach it")
+
+    def _smooth(self, entry, device, process, temp, l, rows, columns, density, vds):
+        """|V_GS| by cubic interpolation over log density in each row, then over log |V_DS| across rows.
+
+        V_GS of a triode device runs close to 1 / V_DS, so a linear blend between the rows 10 and 20 mV is
+        tens of mV off where a cubic in log V_DS is within a millivolt of the simulation."""
+        def along(row):
+            first = entry["first"][row]
+            stored = entry["vgs"][row]
+            for column, _ in columns:
+                if not first <= column < first + len(stored):
+                    raise self._unreached("vgs", device, process, temp, l, row, column)
+            low, high = columns[0][0], columns[-1][0]
+            picked = [index for index in range(low - 1, high + 2) if first <= index < first + len(stored)]
+            xs = [math.log(self.density[index]) for index in picked]
+            ys = [float(stored[index - first]) for index in picked]
+            return _lagrange(xs, ys, math.log(density))
+
+        low, high = rows[0][0], rows[-1][0]
+        values = [(row, along(row)) for row in (low, high)]
+        for row in (low - 1, high + 1):
+            if 0 <= row < len(self.vds_grid):
+                try:
+                    values.append((row, along(row)))
+                except KitError:
+                    pass
+        values = sorted(dict(values).items())
+        xs = [math.log(self.vds_grid[row]) for row, _ in values]
+        ys = [value for _, value in values]
+        return _lagrange(xs, ys, math.log(float(vds)))
+
+    def beta(self, device, process, temp, l, density, vds, w=None):
         """A/V^2 per square; log beta over log density, then beta |V_DS| linear over |V_DS|."""
-        return self._grid("beta", device, process, temp, l, density, vds)
+        return self._grid("beta", device, process, temp, l, density, vds, w)
 
-    def vgs(self, device, process, temp, l, density, vds):
-        return self._grid("vgs", device, process, temp, l, density, vds)
+    def vgs(self, device, process, temp, l, density, vds, w=None):
+        return self._grid("vgs", device, process, temp, l, density, vds, w)
 
-    def vt(self, device, process, temp, l):
-        return float(self._entry(device, process, temp, l)["vt"])
+    def vt(self, device, process, temp, l, w=None):
+        return float(self._entry(device, process, temp, l, w)["vt"])
 
-    def _saturation(self, name, device, process, temp, l, density):
-        entry = self._entry(device, process, temp, l)
+    def _saturation(self, name, device, process, temp, l, density, w=None):
+        entry = self._entry(device, process, temp, l, w)
         first, stored = entry["sat_first"], entry[name]
         value = 0.0
         for index, weight in _bracket(self.sat_density, density, "saturation density", log=True):
             if not first <= index < first + len(stored):
+                if index < first:
+                    raise Unreached(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at "
+                                    f"density {self.sat_density[index]:g} A per square, because |V_GS| >= 0 does "
+                                    "not reach it")
                 raise KitError(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at density "
                                f"{self.sat_density[index]:g} A per square, because |V_GS| >= 0 does not reach it")
             value += weight * float(stored[index - first])
         return value
 
-    def gds_sat(self, device, process, temp, l, density):
-        return self._saturation("gds_sat", device, process, temp, l, density)
+    def gds_sat(self, device, process, temp, l, density, w=None):
+        return self._saturation("gds_sat", device, process, temp, l, density, w)
 
-    def gm_id_sat(self, device, process, temp, l, density):
-        return self._saturation("gm_id_sat", device, process, temp, l, density)
+    def gm_id_sat(self, device, process, temp, l, density, w=None):
+        return self._saturation("gm_id_sat", device, process, temp, l, density, w)
 
-    def _res(self, res_corner):
-        if res_corner not in self.res:
-            raise KitError(f"the kit table holds no resistor corner {res_corner!r}")
-        return self.res[res_corner]
+    def _res(self, res_corner, process):
+        if (process, res_corner) not in self.res:
+            raise KitError(f"the kit table holds no resistor corner {res_corner!r} at process {process!r}")
+        return self.res[(process, res_corner)]
 
-    def sheet(self, res_corner, temp):
-        entry = self._res(res_corner)
+    def sheet(self, res_corner, temp, process="tt"):
+        entry = self._res(res_corner, process)
         for index, value in enumerate(self.temps):
             if _same(value, temp):
                 return float(entry["sheet_ohm"][index]), float(entry["end_ohm"][index])
         raise KitError(f"the kit table holds no resistor at {temp:g} C")
 
-    def tempco(self, res_corner):
-        return float(self._res(res_corner)["tempco"])
+    def tempco(self, res_corner, process="tt"):
+        return float(self._res(res_corner, process)["tempco"])
 
-    def mim(self, cap_corner):
-        if cap_corner not in self.cap:
-            raise KitError(f"the kit table holds no capacitor corner {cap_corner!r}")
-        entry = self.cap[cap_corner]
+    def mim(self, cap_corner, process="tt"):
+        if (process, cap_corner) not in self.cap:
+            raise KitError(f"the kit table holds no capacitor corner {cap_corner!r} at process {process!r}")
+        entry = self.cap[(process, cap_corner)]
         return float(entry["area_ff_um2"]), float(entry["perimeter_ff_um"])
 
 

@@ -1,10 +1,17 @@
 import math
 from dataclasses import dataclass
 
+from . import kit
+
 PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
 THERMAL_VOLTAGE_27C = 0.025852
 BISECTIONS = 60
+
+# gate capacitance per area of the 1.8 V devices (4.1 nm oxide), for the pole estimates of the compensation;
+# in weak and moderate inversion C_gg is about half of Cox W L (nfet_01v8_lvt W 2 L 8 at 1 to 30 nA, tt)
+COX_F_UM2 = 8.4e-15
+WEAK_GATE_FRACTION = 0.5
 
 
 class ClosureError(ValueError):
@@ -51,6 +58,8 @@ class Core:
     division: float         # N
     tia_load_ratio: float = 1.25   # I_b / ibias
     tia_tail_ratio: float = 4.0    # TIA tail / ibias, I_a = tail / 4
+    it_mirror: Geometry = Geometry(1.0, 8.0)   # MND, MNT and the cascode MNTK
+    output_sink_device: str = NFET
 
 
 def butterworth_caps(c2_pf):
@@ -66,16 +75,29 @@ def thermal_voltage(temp_c):
     return THERMAL_VOLTAGE_27C * (temp_c + 273.15) / 300.15
 
 
+def width(table, device, geometry):
+    """The device's own width where the kit table holds it, else the table's first width."""
+    return geometry.w if table.holds(device, geometry.w) else None
+
+
 def saturation_voltage(table, device, corner, geometry, current):
-    """V_DS,sat from gm/I_D, never under 3 kT/q, where a weak-inversion device carries 95 % of its current."""
+    """V_DS,sat from gm/I_D, never under 3 kT/q, where a weak-inversion device carries 95 % of its current.
+
+    A hot low-threshold pfet carries a few nA per square at V_GS = 0, so the lowest tuning currents lie below
+    the table; such a device is in deep weak inversion, and its V_DS,sat is the floor."""
+    floor = 3.0 * thermal_voltage(corner.temp)
     density = current / geometry.squares
-    gm_id = table.gm_id_sat(device, corner.process, corner.temp, geometry.l, density)
-    return max(2.0 / gm_id, 3.0 * thermal_voltage(corner.temp))
+    try:
+        gm_id = table.gm_id_sat(device, corner.process, corner.temp, geometry.l, density,
+                                width(table, device, geometry))
+    except kit.Unreached:
+        return floor
+    return max(2.0 / gm_id, floor)
 
 
 def rt_at(table, corner, rt_typ_ohm, rt_squares, rt_segments):
     """R_T at a corner, from the squares and segment ends that give rt_typ_ohm at 27 C."""
-    sheet, end = table.sheet(corner.res, corner.temp)
+    sheet, end = table.sheet(corner.res, corner.temp, corner.process)
     return sheet * rt_squares + end * rt_segments
 
 
@@ -135,6 +157,7 @@ class Window:
     high_tia: float
     low_sink: float
     low_tia: float
+    low_it: float
 
     @property
     def width(self):
@@ -152,18 +175,64 @@ def input_window(table, corner, core, point):
     high_tia = corner.vdd - load_sat + vt_tia - point.vsg
 
     sink_current = core.tail_ratio * point.ibias / (2.0 * core.division)
-    low_sink = saturation_voltage(table, NFET, corner, core.output_sink, sink_current)
+    low_sink = saturation_voltage(table, core.output_sink_device, corner, core.output_sink, sink_current)
 
     # the TIA inputs sit V_DS0 below s and need V_GS plus the tail's V_DS,sat
     input_current = core.tia_tail_ratio * point.ibias / 4.0
     input_density = input_current / core.tia_input.squares
-    vgs_tia = table.vgs(NFET, corner.process, corner.temp, core.tia_input.l, input_density, table.vds_grid[-1])
+    vgs_tia = table.vgs(NFET, corner.process, corner.temp, core.tia_input.l, input_density, table.vds_grid[-1],
+                        width(table, NFET, core.tia_input))
     tia_tail_sat = saturation_voltage(table, NFET, corner, core.tia_tail, core.tia_tail_ratio * point.ibias)
     low_tia = vgs_tia + tia_tail_sat + point.vds0 - point.vsg
-    return Window(max(low_sink, low_tia), min(high_tail, high_tia), high_tail, high_tia, low_sink, low_tia)
+
+    # r = s - V_DS0 must hold the I_T cascode MNTK in saturation above the diode voltage of MND
+    mirror = core.it_mirror
+    vgs_diode = table.vgs(NFET, corner.process, corner.temp, mirror.l, point.ibias / mirror.squares,
+                          table.vds_grid[-1], width(table, NFET, mirror))
+    cascode_sat = saturation_voltage(table, NFET, corner, mirror, point.ibias)
+    low_it = vgs_diode + cascode_sat + point.vds0 - point.vsg
+    return Window(max(low_sink, low_tia, low_it), min(high_tail, high_tia), high_tail, high_tia, low_sink,
+                  low_tia, low_it)
 
 
 def differential_range(point):
     """v_id,max = 2 (V_ov - V_DS0), from the relation's overdrive."""
     return 2.0 * (point.vov - point.vds0)
 
+
+
+@dataclass(frozen=True)
+class Compensation:
+    miller: float          # F, each of CC1 and CC2, from o to d
+    miller_crossover: float   # Hz, gm_in / (2 pi C_c) at the point that sized it
+    fold_pole: float       # Hz, gm of the fold mirror over its gate capacitance, same point
+    cm_zero: float         # Hz, g_mp / (2 pi C_s) at the typical 1 kHz point
+
+
+def fold_pole(table, corner, core, fold, ibias):
+    """Pole of the fold mirror MDA/MNA: gm of the diode over both gates."""
+    current = (core.tia_load_ratio - core.tia_tail_ratio / 4.0) * ibias
+    gm = current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, current / fold.squares,
+                                   width(table, NFET, fold))
+    return gm / (2.0 * math.pi * 2.0 * WEAK_GATE_FRACTION * COX_F_UM2 * fold.area)
+
+
+def tia_input_gm(table, corner, core, ibias):
+    current = core.tia_tail_ratio * ibias / 4.0
+    return current * table.gm_id_sat(NFET, corner.process, corner.temp, core.tia_input.l,
+                                     current / core.tia_input.squares, width(table, NFET, core.tia_input))
+
+
+def miller_capacitance(table, corner, core, fold, ibias, ratio):
+    """C_c that puts the Miller crossover gm_in / C_c a factor ratio below the fold-mirror pole.
+
+    Above V_DS0 = n kT/q the conveyor gain g_m3 / g_ds of the pair exceeds one and the differential loop
+    crosses over at gm_in / C_c. The only pole of the loop that scales with ibias below that is the fold
+    mirror's, which carries I_b - I_a, so its ratio to the crossover is the same over the tuning range."""
+    pole = fold_pole(table, corner, core, fold, ibias)
+    return ratio * tia_input_gm(table, corner, core, ibias) / (2.0 * math.pi * pole)
+
+
+def cm_zero(point, core, cs_farad):
+    """Zero of the common-mode loop: the gate transconductance of the pair, beta V_DS0 = N Gm, into C_s."""
+    return core.division * point.gm / (2.0 * math.pi * cs_farad)

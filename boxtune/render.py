@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import jinja2
@@ -12,10 +13,77 @@ def environment():
                               keep_trailing_newline=True)
 
 
+CELLS = ("lpf_bias", "gm_ota", "lpf_biquad")
+
+
 def netlist(sizing_path, out_dir="build/netlist"):
-    cell = sizing.load(sizing_path)
+    committed = sizing.load(sizing_path)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "gm_ota.spice"
-    path.write_text(environment().get_template("gm_ota.spice.j2").render(cell=cell["gm_ota"], sizing_path=sizing_path))
-    return [path]
+    paths = []
+    for name in CELLS:
+        path = out / f"{name}.spice"
+        path.write_text(cell_text(committed, sizing_path, name))
+        paths.append(path)
+    return paths
+
+
+def cell_text(committed, sizing_path, name, probe=False):
+    """One cell's subcircuit from its template; probe adds the loop-gain sources to gm_ota."""
+    return environment().get_template(f"{name}.spice.j2").render(cell=committed[name], sizing_path=sizing_path,
+                                                                   probe=probe)
+
+
+def gm_ota(committed, sizing_path, probe=False):
+    """The transconductor with the bias cell that feeds it, for boxtune's own decks."""
+    return "\n".join([cell_text(committed, sizing_path, "lpf_bias"),
+                      cell_text(committed, sizing_path, "gm_ota", probe)])
+
+
+# gm bench
+GM_POINTS = 5
+STEP_MV = 10
+STEP_AT_US = 10
+STEP_STOP_US = {"lo": 2000, "hi": 200}
+
+# rise times well inside the loop's time constant at each end, so the pair's gate capacitance does not kick d
+STEP_RISE_US = {"lo": 2, "hi": 0.05}
+AC_HZ = 10
+SOURCE = {"w": 2, "l": 20}
+
+
+def tuning_points(low, high, count):
+    """count currents spaced evenly in log from low to high, both ends included."""
+    if not (0 < low < high) or count < 2:
+        raise ValueError(f"tuning points need 0 < {low:g} < {high:g} and at least two of them")
+    ratio = (high / low) ** (1.0 / (count - 1))
+    return [low * ratio ** index for index in range(count)]
+
+
+# look bench
+LOOK = {"per_decade": 50, "start_hz": "1", "stop_hz": "10meg", "gain_hz": "10"}
+
+
+def look_text(committed, sizing_path):
+    filter_ = committed["filter"]
+    ends = [("lo", f"{filter_['ibias_lo_na'] * 1e-9:.6g}"), ("hi", f"{filter_['ibias_hi_na'] * 1e-9:.6g}")]
+    return environment().get_template("look.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], ends=ends, source=SOURCE,
+        **LOOK)
+
+
+def benches(sizing_path, out_dir="build/benches"):
+    data = sizing.load(sizing_path)
+    filter_ = data["filter"]
+    low, high = filter_["ibias_lo_na"] * 1e-9, filter_["ibias_hi_na"] * 1e-9
+    points = [f"{value:.6g}" for value in tuning_points(low, high, GM_POINTS)]
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "gm.sp"
+    path.write_text(environment().get_template("gm.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], points=points, step_mv=STEP_MV, step_at_us=STEP_AT_US,
+        steps=[(end, current, STEP_STOP_US[end], STEP_RISE_US[end]) for end, current in (("lo", points[0]), ("hi", points[-1]))],
+        ac_hz=AC_HZ, source=SOURCE))
+    look = out / "look.sp"
+    look.write_text(look_text(data, sizing_path))
+    return [path, look]

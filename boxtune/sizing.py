@@ -43,8 +43,18 @@ def _get(table, dotted, kind=None):
     return value
 
 
+def _model(table, name, default):
+    entry = _get(table, f"transconductor.fixed.{name}", dict)
+    model = entry.get("model", default)
+    if model not in kit.MOS:
+        raise DesignError(f"transconductor.fixed.{name}: unknown model {model!r}")
+    return model
+
+
 def _geometry(table, name, default_units=1):
     entry = _get(table, f"transconductor.fixed.{name}", dict)
+    if set(entry) - {"w", "l", "units", "stack", "model"}:
+        raise DesignError(f"transconductor.fixed.{name} has unknown keys: {', '.join(sorted(set(entry) - {'w', 'l', 'units', 'stack', 'model'}))}")
     try:
         geometry = Geometry(float(entry["w"]), float(entry["l"]), int(entry.get("units", default_units)),
                             int(entry.get("stack", 1)))
@@ -78,8 +88,10 @@ def read_design(path):
         raise DesignError(f"limits file {limits_path} holds no corner")
     design["_crossings"] = [_corner(entry, "a crossing") for entry in design.get("crossing", [])]
     for name in ("filter.fc_low_khz", "filter.fc_high_khz", "filter.vdd", "filter.c2_pf", "filter.tuning_margin",
-                 "filter.signal_vpp", "filter.cm_gain", "transconductor.overdrive_target",
-                 "transconductor.vds0_1khz_target", "transconductor.offset_fraction_max"):
+                 "filter.signal_vpp", "filter.cm_gain", "filter.tuning_margin_low", "transconductor.overdrive_target",
+                 "transconductor.vds0_1khz_target", "transconductor.offset_fraction_max",
+                 "transconductor.tia_offset_sigma_mv", "transconductor.compensation.miller_fold_ratio",
+                 "transconductor.compensation.cm_zero_fc_ratio", "transconductor.compensation.cs_unit_pf"):
         _get(design, name, float)
     for name in ("transconductor.division", "transconductor.tail_ratio", "transconductor.rt_units"):
         if _get(design, name, int) < 1:
@@ -94,11 +106,13 @@ def _core(design, pair_l, rt_ohm):
     mirror_p, mirror_n = _geometry(design, "mirror_p"), _geometry(design, "mirror_n")
     load = _geometry(design, "tia_load")
     return Core(
+        it_mirror=mirror_n,
         pair=Geometry(float(pair["w"]), pair_l, int(pair["units"])),
         tail=Geometry(mirror_p.w, mirror_p.l, tail_ratio + 1),
         tia_load=load,
         tia_input=_geometry(design, "tia_input", 2),
         output_sink=_geometry(design, "conveyor"),
+        output_sink_device=_model(design, "conveyor", NFET),
         tia_tail=Geometry(mirror_n.w, mirror_n.l, TIA_TAIL_UNITS),
         rt_ohm=rt_ohm, tail_ratio=float(tail_ratio), division=float(division),
         tia_load_ratio=LOAD_REFERENCE_RATIO, tia_tail_ratio=float(TIA_TAIL_UNITS))
@@ -111,8 +125,38 @@ def _typical(design):
     raise DesignError("the limits file has no typical corner")
 
 
+def mim_side(table, capacitance):
+    """Side of a square MIM unit of the given capacitance at the typical corner, up to 0.1 um."""
+    area, perimeter = table.mim("typ")
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance * 1e15)) / (2 * area)
+    return math.ceil(side * 10 - 1e-9) / 10
+
+
+def mim_value(table, side):
+    area, perimeter = table.mim("typ")
+    return (area * side * side + 4 * perimeter * side) * 1e-15
+
+
+def filter_caps(design, table):
+    """Equal MIM units for C1 and C2, C2 less the output load that the datasheet names."""
+    c2 = _get(design, "filter.c2_pf", float) * 1e-12
+    c1, _ = relations.butterworth_caps(c2)
+    load = _get(design, "filter.vout_load_pf", float) * 1e-12
+    unit = _get(design, "filter.cap_unit_pf", float) * 1e-12
+    counts = {}
+    for name, value in (("C1", c1), ("C2", c2 - load)):
+        count = value / unit
+        if value <= 0 or abs(count - round(count)) > 1e-6:
+            raise ClosureError(f"capacitors: {name} of {value * 1e12:g} pF is no whole number of "
+                               f"{unit * 1e12:g} pF units")
+        counts[name] = round(count)
+    side = mim_side(table, unit)
+    return {"unit_f": mim_value(table, side), "side_um": side, "c1_units": counts["C1"], "c2_units": counts["C2"],
+            "load_f": load}
+
+
 def _cap_scale(table, corner, unit_side_um):
-    area, perimeter = table.mim(corner.cap)
+    area, perimeter = table.mim(corner.cap, corner.process)
     typ_area, typ_perimeter = table.mim("typ")
     return ((area * unit_side_um + 4 * perimeter) / (typ_area * unit_side_um + 4 * typ_perimeter))
 
@@ -142,9 +186,12 @@ def tia_offset_sigma(table, design, corner, ibias):
         raise ClosureError(f"tia: the loads carry {load_current * 1e9:.2f} nA, no more than the inputs, so the fold "
                            f"branches starve, at {corner.name}")
     gm_input = input_current * table.gm_id_sat(NFET, corner.process, corner.temp, tia_input.l,
-                                               input_current / tia_input.squares)
-    load_gm = load_current * table.gm_id_sat(PFET, corner.process, corner.temp, load.l, load_current / load.squares)
-    fold_gm = fold_current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, fold_current / fold.squares)
+                                               input_current / tia_input.squares,
+                                               relations.width(table, NFET, tia_input))
+    load_gm = load_current * table.gm_id_sat(PFET, corner.process, corner.temp, load.l, load_current / load.squares,
+                                             relations.width(table, PFET, load))
+    fold_gm = fold_current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, fold_current / fold.squares,
+                                             relations.width(table, NFET, fold))
 
     # A and B against half of C: each term counts one unit pair's worth of mismatch
     terms = {
@@ -168,19 +215,21 @@ def size(design, table):
     fc_low = _get(design, "filter.fc_low_khz", float) * 1e3
     fc_high = _get(design, "filter.fc_high_khz", float) * 1e3
     margin = _get(design, "filter.tuning_margin", float)
+    margin_low = _get(design, "filter.tuning_margin_low", float)
     swing = _get(design, "filter.signal_vpp", float) * _get(design, "filter.cm_gain", float)
     vds0_target = _get(design, "transconductor.vds0_1khz_target", float)
     gm_low, gm_high = relations.gm_for_fc(fc_low, c1, c2), relations.gm_for_fc(fc_high, c1, c2)
     typical = _typical(design)
     rt_units = _get(design, "transconductor.rt_units", int)
-    unit_side = float(design.get("filter", {}).get("cap_unit_um", 10.0))
+    caps = filter_caps(design, table)
+    unit_side = caps["side_um"]
 
     # pair length: the one whose V_DS0 at the bottom of the band lies closest to the target
     best = None
     pair_w = float(_get(design, "transconductor.pair", dict)["w"])
     if pair_w < 0.84:
         raise ClosureError(f"pair: W {pair_w:g} um is under 0.84 um, so the halved pair would have no model")
-    for pair_l in table.devices[PFET]["lengths"]:
+    for pair_l in table.width(PFET)["lengths"]:
         pair_l = float(pair_l)
         if pair_l < 0.35:
             continue
@@ -210,10 +259,17 @@ def size(design, table):
     ibias_low_typ = relations.ibias_for_gm(table, typical, core, gm_low, rt_typ)
     vds0_low = rt_typ * ibias_low_typ
     sigma, sigma_terms = tia_offset_sigma(table, design, typical, ibias_low_typ)
-    budget = _get(design, "transconductor.offset_fraction_max", float) * vds0_low
+    fraction = _get(design, "transconductor.offset_fraction_max", float)
+    budget = fraction * vds0_low
     if OFFSET_SIGMAS * sigma > budget:
         raise ClosureError(f"offset: {OFFSET_SIGMAS:g} sigma of the TIA offset is {OFFSET_SIGMAS * sigma * 1e3:.2f} mV, "
-                           f"above {budget * 1e3:.2f} mV (15 % of V_DS0) at 1 kHz at {typical.name}")
+                           f"above {budget * 1e3:.2f} mV ({fraction * 100:g} % of V_DS0) at 1 kHz at {typical.name}")
+    sigma_max = _get(design, "transconductor.tia_offset_sigma_mv", float) * 1e-3
+    if sigma > sigma_max:
+        raise ClosureError(f"offset: one sigma of the TIA offset is {sigma * 1e3:.3f} mV, above the design's "
+                           f"{sigma_max * 1e3:g} mV (inputs {sigma_terms['inputs'] * 1e3:.3f}, loads "
+                           f"{sigma_terms['loads'] * 1e3:.3f}, folding mirrors {sigma_terms['folding mirrors'] * 1e3:.3f}), "
+                           f"at 1 kHz at {typical.name}")
 
     # tuning range over every corner and crossing
     corners = {}
@@ -226,7 +282,7 @@ def size(design, table):
             ibias = relations.ibias_for_gm(table, corner, core, gm * c_scale, rt)
             ends[tag] = (ibias,) + _point_record(table, corner, core, ibias, c_scale, c1, c2)
         corners[corner.name] = (corner, core, rt, c_scale, ends)
-    ibias_lo = min(entry[4]["1khz"][0] for entry in corners.values()) / margin
+    ibias_lo = min(entry[4]["1khz"][0] for entry in corners.values()) / margin_low
     ibias_hi = max(entry[4]["10khz"][0] for entry in corners.values()) * margin
 
     # headroom at the ends of the datasheet range, and the input window over the band
@@ -239,10 +295,16 @@ def size(design, table):
                 raise ClosureError(f"range: ibias {ibias * 1e9:.2f} nA puts V_DS0 at {rt * ibias * 1e3:.1f} mV, outside "
                                    f"the kit table, at {name}")
             point, window, fc = _point_record(table, corner, core, ibias, c_scale, c1, c2)
-            if point.vds0 >= point.vov:
-                raise ClosureError(f"range: the pair leaves the triode region at ibias {ibias * 1e9:.1f} nA "
-                                   f"(V_DS0 {point.vds0 * 1e3:.0f} mV, V_ov {point.vov * 1e3:.0f} mV) at {name}")
             extremes[tag] = (point, window, fc)
+
+        # the law holds only while the pair is in triode, which the band needs; above the 10 kHz point Gm still
+        # rises with ibias, so the top of the range may saturate the pair at a crossing that needs less current
+        for tag, entry in ends.items():
+            point = entry[1]
+            if point.vds0 >= point.vov:
+                raise ClosureError(f"range: the pair leaves the triode region at the {tag} point, ibias "
+                                   f"{point.ibias * 1e9:.1f} nA (V_DS0 {point.vds0 * 1e3:.0f} mV, V_ov "
+                                   f"{point.vov * 1e3:.0f} mV), at {name}")
         records[name] = (corner, rt, c_scale, ends, extremes)
 
     band_low = max(max(ends[tag][2].low for tag in ends) for _, _, _, ends, _ in records.values())
@@ -259,10 +321,43 @@ def size(design, table):
                 raise ClosureError(f"window: the input common mode {vcm:.3f} V with {swing * 1e3:.0f} mV of swing "
                                    f"leaves the window {window.low:.3f} to {window.high:.3f} V at {tag}, at {name}")
 
+    compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical, unit_side)
+
     return {"pair_l": pair_l, "rt_ohm": rt_typ, "rt_segment_l": segment_l, "rt_units": rt_units,
+            "compensation": compensation, "caps": caps,
             "ibias_lo": ibias_lo, "ibias_hi": ibias_hi, "vcm": vcm, "c1": c1, "c2": c2,
             "gm_low": gm_low, "gm_high": gm_high, "vds0_low": vds0_low, "offset_sigma": sigma,
             "offset_terms": sigma_terms, "records": records, "typical": typical.name}
+
+
+def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical, unit_side):
+    """Miller capacitors CC1 and CC2 from the fold-mirror pole, and CS at s from the common-mode zero."""
+    ratio = _get(design, "transconductor.compensation.miller_fold_ratio", float)
+    fold = _geometry(design, "fold_mirror")
+    worst = None
+    for name, (corner, core, rt, c_scale, ends) in corners.items():
+        for ibias in (ibias_lo, ibias_hi):
+            value = relations.miller_capacitance(table, corner, core, fold, ibias, ratio)
+            if worst is None or value > worst[0]:
+                worst = (value, name, ibias, corner, core)
+    value, name, ibias, corner, core = worst
+
+    side = mim_side(table, value)
+    miller = mim_value(table, side)
+
+    # CS as MOS capacitor units, from the zero at the typical 1 kHz point
+    zero_ratio = _get(design, "transconductor.compensation.cm_zero_fc_ratio", float)
+    unit = _get(design, "transconductor.compensation.cs_unit_pf", float) * 1e-12
+    typical_corner, typical_core = corners[typical.name][0], corners[typical.name][1]
+    point = records[typical.name][3]["1khz"][1]
+    fc_low = _get(design, "filter.fc_low_khz", float) * 1e3
+    needed = typical_core.division * point.gm / (2.0 * math.pi * zero_ratio * fc_low)
+    cs_units = max(1, math.ceil(needed / unit - 1e-9))
+    return {"miller_f": miller, "miller_side_um": side, "miller_sized_at": name, "miller_sized_ibias": ibias,
+            "miller_crossover_hz": relations.tia_input_gm(table, corner, core, ibias) / (2 * math.pi * miller),
+            "fold_pole_hz": relations.fold_pole(table, corner, core, fold, ibias),
+            "cs_units": cs_units, "cs_f": cs_units * unit,
+            "cm_zero_hz": relations.cm_zero(point, typical_core, cs_units * unit)}
 
 
 def _device(model, geometry, units=None):
@@ -281,39 +376,62 @@ def devices(design, result):
     pair = Geometry(float(pair["w"]), result["pair_l"], int(pair["units"]))
     tia, cascode, fold = fixed("tia_input", 2), fixed("fold_cascode"), fixed("fold_mirror")
     conveyor, output = fixed("conveyor"), fixed("output_fold")
+    conveyor_model = _model(design, "conveyor", NFET)
     switch_n, switch_p, inverter_p = fixed("switch_n"), fixed("switch_p"), fixed("inverter_p")
+    cs = fixed("compensation_s")
+    compensation = result["compensation"]
+    side = compensation["miller_side_um"]
+    miller = {"model": "cap_mim_m3_1", "w": side, "l": side, "units": 1}
     table = {
-        "MPD": _device(PFET, mirror_p), "MP0": _device(PFET, mirror_p, tail_ratio + 1), "MPN": _device(PFET, mirror_p),
-        "MSA": _device(PFET, fixed("tia_load")), "MSB": _device(PFET, fixed("tia_load")),
-        "MSC": _device(PFET, fixed("tia_load"), 2),
-        "MND": _device(NFET, mirror_n), "MNT": _device(NFET, mirror_n), "MNTAIL": _device(NFET, mirror_n, TIA_TAIL_UNITS),
-        "MNC": _device(NFET, mirror_n), "MCD": _device(PFET, fixed("cascode_bias")),
+        "MNT": _device(NFET, mirror_n), "MNTK": _device(NFET, mirror_n),
+        "MNP": _device(NFET, mirror_n), "MPD": _device(PFET, mirror_p), "MP0": _device(PFET, mirror_p, tail_ratio + 1),
+        "MNTAIL": _device(NFET, mirror_n, TIA_TAIL_UNITS), "MNC": _device(NFET, mirror_n),
+        "MCD": _device(PFET, fixed("cascode_bias")),
         "MNL": _device(NFET, Geometry(round(mirror_n.w * LOAD_REFERENCE_RATIO, 3), mirror_n.l)),
         "MPL": _device(PFET, fixed("tia_load")),
         "M1": _device(PFET, pair), "M2": _device(PFET, pair),
         "RT": {"model": "res_high_po_0p35", "w": 0.35, "l": result["rt_segment_l"], "units": result["rt_units"]},
+        "MSA": _device(PFET, fixed("tia_load")), "MSB": _device(PFET, fixed("tia_load")),
+        "MSC": _device(PFET, fixed("tia_load"), 2),
         "MA": _device(NFET, tia), "MB": _device(NFET, tia), "MC": _device(NFET, tia, 2 * tia.units),
         "MKA": _device(PFET, cascode), "MKB": _device(PFET, cascode),
         "MKC1": _device(PFET, cascode), "MKC2": _device(PFET, cascode),
         "MDA": _device(NFET, fold), "MDB": _device(NFET, fold), "MNA": _device(NFET, fold), "MNB": _device(NFET, fold),
-        "M3": _device(NFET, conveyor, division), "M4": _device(NFET, conveyor, division),
-        "M5": _device(NFET, conveyor), "M6": _device(NFET, conveyor),
+        "M3": _device(conveyor_model, conveyor, division), "M4": _device(conveyor_model, conveyor, division),
+        "M5": _device(conveyor_model, conveyor), "M6": _device(conveyor_model, conveyor),
         "M7": _device(PFET, output), "M8": _device(PFET, output),
-        "CO1": _device(NFET, fixed("compensation_out", 2)), "CO2": _device(NFET, fixed("compensation_out", 2)),
-        "CS": _device(NFET, fixed("compensation_s", 4)),
-        "MEP": _device(SWITCH_P, switch_p), "MEPL": _device(SWITCH_P, switch_p),
+        "M7K": _device(PFET, fixed("output_cascode")), "M8K": _device(PFET, fixed("output_cascode")),
+        "CC1": dict(miller), "CC2": dict(miller),
+        "CS": _device(NFET, cs, compensation["cs_units"]),
         "MIP": _device(SWITCH_P, inverter_p), "MIN": _device(SWITCH_N, switch_n),
-        "MEN": _device(SWITCH_N, switch_n), "MEO1": _device(SWITCH_N, switch_n), "MEO2": _device(SWITCH_N, switch_n),
+        "MEP": _device(SWITCH_P, switch_p), "MEPL": _device(SWITCH_P, switch_p),
+        "MEO1": _device(SWITCH_N, switch_n), "MEO2": _device(SWITCH_N, switch_n),
         "MEOUT": _device(SWITCH_N, switch_n),
     }
     return table
+
+
+def bias_devices(design):
+    fixed = lambda name: _geometry(design, name)
+    mirror_n, switch_n, switch_p = fixed("mirror_n"), fixed("switch_n"), fixed("switch_p")
+    return {
+        "MNDK": _device(NFET, mirror_n), "MND": _device(NFET, mirror_n),
+        "MIP": _device(SWITCH_P, fixed("inverter_p")), "MIN": _device(SWITCH_N, switch_n),
+        "MEN": _device(SWITCH_N, switch_n), "MEB": _device(SWITCH_N, switch_n),
+    }
+
+
+def biquad_devices(result):
+    caps = result["caps"]
+    unit = {"model": "cap_mim_m3_1", "w": caps["side_um"], "l": caps["side_um"]}
+    return {"C1": dict(unit, units=caps["c1_units"]), "C2": dict(unit, units=caps["c2_units"])}
 
 
 def _number(value):
     return f"{value:.5g}"
 
 
-def render(design, table_path, result, table):
+def render(design, table_path, result, tables):
     lines = [f"# generated by boxtune size from {design['_path']} and {table_path}; do not edit", ""]
     lines += ["[design]", f'name = "{design["name"]}"', f'kit = "{kit.KIT}"', ""]
     lines += ["[filter]",
@@ -324,7 +442,11 @@ def render(design, table_path, result, table):
               f"vcm = {_number(result['vcm'])}",
               f"ibias_lo_na = {_number(result['ibias_lo'] * 1e9)}",
               f"ibias_hi_na = {_number(result['ibias_hi'] * 1e9)}",
-              f"tuning_range = {_number(result['ibias_hi'] / result['ibias_lo'])}", ""]
+              f"tuning_range = {_number(result['ibias_hi'] / result['ibias_lo'])}",
+              f"cap_unit_pf = {_number(result['caps']['unit_f'] * 1e12)}",
+              f"c1_units = {result['caps']['c1_units']}",
+              f"c2_units = {result['caps']['c2_units']}",
+              f"vout_load_pf = {_number(result['caps']['load_f'] * 1e12)}", ""]
     lines += ["[transconductor]",
               f"division = {_get(design, 'transconductor.division', int)}",
               f"tail_ratio = {_get(design, 'transconductor.tail_ratio', int)}",
@@ -334,6 +456,16 @@ def render(design, table_path, result, table):
     lines += [f"tia_offset_{name.replace(' ', '_')}_mv = {_number(value * 1e3)}"
               for name, value in result["offset_terms"].items()]
     lines.append("")
+
+    compensation = result["compensation"]
+    lines += ["[compensation]",
+              f"miller_pf = {_number(compensation['miller_f'] * 1e12)}",
+              f'miller_sized_at = "{compensation["miller_sized_at"]}"',
+              f"miller_sized_ibias_na = {_number(compensation['miller_sized_ibias'] * 1e9)}",
+              f"miller_crossover_khz = {_number(compensation['miller_crossover_hz'] / 1e3)}",
+              f"fold_pole_khz = {_number(compensation['fold_pole_hz'] / 1e3)}",
+              f"cs_pf = {_number(compensation['cs_f'] * 1e12)}",
+              f"cm_zero_1khz_khz = {_number(compensation['cm_zero_hz'] / 1e3)}", ""]
 
     # one table a corner: the band ends and the ends of the tuning range
     for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
@@ -346,19 +478,24 @@ def render(design, table_path, result, table):
                       f"vds0_{tag}_mv = {_number(point.vds0 * 1e3)}",
                       f"vsg_{tag} = {_number(point.vsg)}",
                       f"window_{tag} = [{_number(window.low)}, {_number(window.high)}]",
+                      f"window_{tag}_bounds_mv = [{_number(window.low_sink * 1e3)}, {_number(window.low_tia * 1e3)}, "
+                      f"{_number(window.low_it * 1e3)}, {_number(window.high_tia * 1e3)}, {_number(window.high_tail * 1e3)}]",
                       f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
         for tag, (point, window, fc) in extremes.items():
+            if point.vds0 >= point.vov:
+                lines += [f"pair_saturated_ibias_{tag} = true"]
             lines += [f"fc_ibias_{tag}_khz = {_number(fc / 1e3)}",
                       f"vds0_ibias_{tag}_mv = {_number(point.vds0 * 1e3)}",
                       f"window_ibias_{tag} = [{_number(window.low)}, {_number(window.high)}]"]
         lines.append("")
 
     lines.append("# every device: model, w and l of one unit in um, units in parallel, stack in series")
-    for name, entry in table.items():
-        lines += [f"[gm_ota.{name}]", f'model = "{entry["model"]}"', f"w = {_number(entry['w'])}",
-                  f"l = {_number(entry['l'])}", f"units = {entry['units']}"]
-        lines += [f"stack = {entry['stack']}"] if "stack" in entry else []
-        lines.append("")
+    for cell, devices in tables.items():
+        for name, entry in devices.items():
+            lines += [f"[{cell}.{name}]", f'model = "{entry["model"]}"', f"w = {_number(entry['w'])}",
+                      f"l = {_number(entry['l'])}", f"units = {entry['units']}"]
+            lines += [f"stack = {entry['stack']}"] if "stack" in entry else []
+            lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -366,7 +503,9 @@ def run(design_path, table_path="kit/sky130.toml", out_path=None):
     design = read_design(design_path)
     table = kit.Table.load(table_path)
     result = size(design, table)
-    text = render(design, table_path, result, devices(design, result))
+    tables = {"gm_ota": devices(design, result), "lpf_bias": bias_devices(design),
+              "lpf_biquad": biquad_devices(result)}
+    text = render(design, table_path, result, tables)
     out = Path(out_path or Path(design_path).with_suffix(".sizing.toml"))
     out.write_text(text)
     return out, result
@@ -375,7 +514,39 @@ def run(design_path, table_path="kit/sky130.toml", out_path=None):
 def load(path):
     """The committed sizing, for the renderers and the layout writer."""
     sizing = _read_toml(path, "sizing")
-    for key in ("design", "filter", "transconductor", "gm_ota"):
+    for key in ("design", "filter", "transconductor", "gm_ota", "lpf_bias", "lpf_biquad"):
         if key not in sizing:
             raise DesignError(f"sizing {path} has no [{key}]")
     return sizing
+
+
+def corner_of(limits_path, name):
+    """A corner of the limits file by name, with its resistor and capacitor corners."""
+    limits = _read_toml(limits_path, "limits file")
+    for entry in limits.get("corner", []):
+        if entry.get("name") == name:
+            return _corner(entry, f"corner {name} of {limits_path}")
+    raise DesignError(f"limits file {limits_path} has no corner {name!r}")
+
+
+def predicted_points(design_path, sizing_path, table, corner, currents):
+    """boxtune's prediction of the pair's operating point at each tuning current, at one corner.
+
+    The pair, N, the tail ratio and R_T come from the committed sizing, so a patched width reaches the
+    prediction; beta, V_T and the sheet resistance come from the kit table at the corner."""
+    design = read_design(design_path)
+    committed = load(sizing_path)
+    cell = committed["gm_ota"]
+    for name in ("M1", "RT"):
+        if name not in cell:
+            raise DesignError(f"sizing {sizing_path} has no [gm_ota.{name}]")
+    rt = cell["RT"]
+    squares = rt["units"] * rt["l"] / rt["w"]
+    sheet, end = table.sheet(corner.res, corner.temp, corner.process)
+    rt_ohm = sheet * squares + end * rt["units"]
+    core = _core(design, float(cell["M1"]["l"]), rt_ohm)
+    pair = Geometry(float(cell["M1"]["w"]), float(cell["M1"]["l"]), int(cell["M1"]["units"]))
+    core = relations.Core(**{**core.__dict__, "pair": pair,
+                             "division": float(committed["transconductor"]["division"]),
+                             "tail_ratio": float(committed["transconductor"]["tail_ratio"])})
+    return rt_ohm, [relations.operating_point(table, corner, core, current) for current in currents]

@@ -18,19 +18,22 @@ class FlatTable:
     def __init__(self, beta_square=40e-6, vt=0.45, gm_id=20.0, vgs_n=0.55):
         self.beta_square, self.vt_value, self.gm_id, self.vgs_n = beta_square, vt, gm_id, vgs_n
 
-    def beta(self, device, process, temp, l, density, vds):
+    def holds(self, device, w):
+        return False
+
+    def beta(self, device, process, temp, l, density, vds, w=None):
         return self.beta_square
 
-    def vgs(self, device, process, temp, l, density, vds):
+    def vgs(self, device, process, temp, l, density, vds, w=None):
         if device == relations.NFET:
             return self.vgs_n
         beta = self.beta_square
         return self.vt_value + density / (2 * beta * vds) + vds / 2
 
-    def vt(self, device, process, temp, l):
+    def vt(self, device, process, temp, l, w=None):
         return self.vt_value
 
-    def gm_id_sat(self, device, process, temp, l, density):
+    def gm_id_sat(self, device, process, temp, l, density, w=None):
         return self.gm_id
 
 
@@ -67,8 +70,19 @@ def test_input_window_at_ss_cold_by_hand():
     assert window.high_tia == pytest.approx(1.33 - sat + 0.45 - point.vsg)
     assert window.low_sink == pytest.approx(sat)
     assert window.low_tia == pytest.approx(0.55 + sat + 0.010 - point.vsg)
+    assert window.low_it == pytest.approx(0.55 + sat + 0.010 - point.vsg)
     assert window.high == pytest.approx(min(window.high_tail, window.high_tia))
-    assert window.low == pytest.approx(max(window.low_sink, window.low_tia))
+    assert window.low == pytest.approx(max(window.low_sink, window.low_tia, window.low_it))
+
+
+def test_it_cascode_bound_takes_the_larger_in_both_orders():
+    corner = Corner("sf_cold", "sf", 1.33, -40)
+    for vgs_n in (0.30, 0.90):
+        table = FlatTable(gm_id=25.0, vgs_n=vgs_n)
+        point = relations.operating_point(table, corner, core(), 10e-9)
+        window = relations.input_window(table, corner, core(), point)
+        assert window.low == max(window.low_sink, window.low_tia, window.low_it)
+        assert (window.low > window.low_sink) == (vgs_n > 0.5)
 
 
 def test_saturation_floor_takes_the_larger_in_both_orders():
@@ -136,3 +150,76 @@ def test_committed_sizing_is_what_the_sizing_writes(tmp_path, monkeypatch):
     out, result = sizing.run("designs/wurx_lpf.toml", "kit/sky130.toml", tmp_path / "sizing.toml")
     assert out.read_text() == (ROOT / "designs" / "wurx_lpf.sizing.toml").read_text()
     assert 0.15 * result["vds0_low"] >= sizing.OFFSET_SIGMAS * result["offset_sigma"]
+
+
+# compensation
+
+def test_fold_pole_and_miller_capacitance_by_hand():
+    table = FlatTable(gm_id=25.0)
+    corner = Corner("tt", "tt", 1.4, 27)
+    fold = Geometry(2.0, 8.0)
+    ibias = 10e-9
+    gm_fold = 0.25 * ibias * 25.0
+    gate = 2 * 0.5 * 8.4e-15 * 16.0
+    assert relations.fold_pole(table, corner, core(), fold, ibias) == pytest.approx(gm_fold / (2 * math.pi * gate))
+    gm_in = ibias * 25.0
+    assert relations.tia_input_gm(table, corner, core(), ibias) == pytest.approx(gm_in)
+
+    # with equal gm/I the Miller capacitor is ratio (I_a / (I_b - I_a)) times the fold gates: 2.5 x 4 x 134 fF
+    miller = relations.miller_capacitance(table, corner, core(), fold, ibias, 2.5)
+    assert miller == pytest.approx(2.5 * 4 * gate, rel=1e-9)
+    assert miller == pytest.approx(1.344e-12, rel=1e-3)
+
+
+def test_cm_zero_by_hand():
+    point = relations.Point(7.5e-9, 0.0139, 0, 0, 53.3e-9, 0, 0, 0)
+    assert relations.cm_zero(point, core(), 1.05e-12) == pytest.approx(3 * 53.3e-9 / (2 * math.pi * 1.05e-12))
+    assert relations.cm_zero(point, core(), 1.05e-12) == pytest.approx(24.24e3, rel=1e-3)
+
+
+# the design's own bound on the TIA offset
+
+def offset_design(tmp_path, sigma_mv):
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text()
+    text = text.replace("tia_offset_sigma_mv = 0.75", f"tia_offset_sigma_mv = {sigma_mv}")
+    text = text.replace('limits = "signoff/biquad.limits.toml"', f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"')
+    path = tmp_path / f"offset_{sigma_mv}.toml"
+    path.write_text(text)
+    return sizing.read_design(path)
+
+
+def test_offset_bound_is_honoured_just_past_it(tmp_path):
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    committed = sizing.load(ROOT / "designs" / "wurx_lpf.sizing.toml")
+    sigma = committed["transconductor"]["tia_offset_sigma_mv"]
+    result = sizing.size(offset_design(tmp_path, round(sigma * 1.01, 4)), table)
+    assert result["offset_sigma"] * 1e3 == pytest.approx(sigma, rel=1e-4)
+    with pytest.raises(relations.ClosureError, match="offset: one sigma.*above the design's"):
+        sizing.size(offset_design(tmp_path, round(sigma * 0.99, 4)), table)
+
+
+def test_design_without_the_offset_bound_fails(tmp_path):
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace("tia_offset_sigma_mv = 0.75\n", "")
+    path = tmp_path / "no_bound.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.DesignError, match="tia_offset_sigma_mv"):
+        sizing.read_design(path)
+
+
+class LeakyTable(FlatTable):
+    def __init__(self, error):
+        super().__init__()
+        self.error = error
+
+    def gm_id_sat(self, device, process, temp, l, density, w=None):
+        raise self.error
+
+
+def test_saturation_below_the_table_is_the_weak_inversion_floor():
+    corner = Corner("fs_hot", "fs", 1.33, 85)
+    floor = 3 * relations.thermal_voltage(85)
+    unreached = LeakyTable(kit.Unreached("below V_GS = 0"))
+    assert relations.saturation_voltage(unreached, relations.PFET, corner, Geometry(6, 8), 3e-9) == pytest.approx(floor)
+    for error in (kit.KitError("no temperature 84"), kit.KitError("above the grid")):
+        with pytest.raises(kit.KitError):
+            relations.saturation_voltage(LeakyTable(error), relations.PFET, corner, Geometry(6, 8), 3e-9)

@@ -14,15 +14,25 @@ x{{ name | lower }}_{{ k }}_{{ j }} {{ top }} {{ g }} {{ bottom }} {{ b }} sky13
 {%- endif %}
 {%- endfor -%}
 {%- endmacro %}
+{%- macro mim(name, top, bottom) -%}
+{%- set dev = cell[name] -%}
+{%- for k in range(dev.units) %}
+x{{ name | lower }}_{{ k }} {{ top }} {{ bottom }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }}
+{%- endfor -%}
+{%- endmacro %}
+{%- set g3 = "g1" if probe else "o1" %}
+{%- set g4 = "g2" if probe else "o2" %}
 
-.subckt gm_ota inp inn out ib en vdd vss
+.subckt gm_ota inp inn out vbc vbn en vdd vss
 
-* bias mirrors
-{{ mos("MPD", "ib", "ib", "vdd", "vdd") }}
-{{ mos("MP0", "s", "ib", "vdd", "vdd") }}
-{{ mos("MPN", "vbn", "ib", "vdd", "vdd") }}
-{{ mos("MND", "vbn", "vbn", "vss", "vss") }}
-{{ mos("MNT", "r", "vbn", "vss", "vss") }}
+* I_T through a cascode, so MNT works at the drain voltage of its diode in lpf_bias
+{{ mos("MNT", "xt", "vbn", "vss", "vss") }}
+{{ mos("MNTK", "r", "vbc", "xt", "vss") }}
+
+* copies of ibias
+{{ mos("MNP", "vbp", "vbn", "vss", "vss") }}
+{{ mos("MPD", "vbp", "vbp", "vdd", "vdd") }}
+{{ mos("MP0", "s", "vbp", "vdd", "vdd") }}
 {{ mos("MNTAIL", "t", "vbn", "vss", "vss") }}
 {{ mos("MNC", "vcp", "vbn", "vss", "vss") }}
 {{ mos("MCD", "vcp", "vcp", "vdd", "vdd") }}
@@ -54,26 +64,35 @@ xrt_{{ k }} {{ "s" if k == 0 else "rt_%d" % k }} {{ "r" if k == rt.units - 1 els
 {{ mos("MDB", "fb", "fb", "vss", "vss") }}
 {{ mos("MNA", "o1", "fa", "vss", "vss") }}
 {{ mos("MNB", "o2", "fb", "vss", "vss") }}
+{%- if probe %}
+
+* loop-gain probes, only in the analysis copy
+vprobe1 o1 g1 dc 0 ac 0
+vprobe2 o2 g2 dc 0 ac 0
+iprobe1 vss g1 dc 0 ac 0
+iprobe2 vss g2 dc 0 ac 0
+{%- endif %}
 
 * conveyors, 1/N copies and output fold
-{{ mos("M3", "d1", "o1", "vss", "vss") }}
-{{ mos("M4", "d2", "o2", "vss", "vss") }}
+{{ mos("M3", "d1", g3, "vss", "vss") }}
+{{ mos("M4", "d2", g4, "vss", "vss") }}
 {{ mos("M5", "f", "o1", "vss", "vss") }}
 {{ mos("M6", "out", "o2", "vss", "vss") }}
-{{ mos("M7", "f", "f", "vdd", "vdd") }}
-{{ mos("M8", "out", "f", "vdd", "vdd") }}
+{{ mos("M7", "f7", "f", "vdd", "vdd") }}
+{{ mos("M8", "f8", "f", "vdd", "vdd") }}
+{{ mos("M7K", "f", "vcp", "f7", "vdd") }}
+{{ mos("M8K", "out", "vcp", "f8", "vdd") }}
 
-* compensation
-{{ mos("CO1", "vss", "o1", "vss", "vss") }}
-{{ mos("CO2", "vss", "o2", "vss", "vss") }}
+* Miller capacitors of the differential loop, zero of the common-mode loop at s
+{{ mim("CC1", "o1", "d1") }}
+{{ mim("CC2", "o2", "d2") }}
 {{ mos("CS", "vss", "s", "vss", "vss") }}
 
-* enable: bias rails and conveyor gates to their off rails, output to vss
+* enable: PMOS bias to vdd, conveyor gates and output to vss
 {{ mos("MIP", "enb", "en", "vdd", "vdd") }}
 {{ mos("MIN", "enb", "en", "vss", "vss") }}
-{{ mos("MEP", "ib", "en", "vdd", "vdd") }}
+{{ mos("MEP", "vbp", "en", "vdd", "vdd") }}
 {{ mos("MEPL", "vbl", "en", "vdd", "vdd") }}
-{{ mos("MEN", "vbn", "enb", "vss", "vss") }}
 {{ mos("MEO1", "o1", "enb", "vss", "vss") }}
 {{ mos("MEO2", "o2", "enb", "vss", "vss") }}
 {{ mos("MEOUT", "out", "enb", "vss", "vss") }}

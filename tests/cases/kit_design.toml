@@ -1,4 +1,4 @@
-# stand-in design for the kit table, with only its [kit] block
+# design with only its [kit] block, for the checks of design files
 [kit]
 kit = "sky130"
 processes = ["tt", "ss", "ff", "sf", "fs"]

@@ -1,0 +1,130 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, sizing, spice
+
+DESIGN = "designs/wurx_lpf.toml"
+SIZING = "designs/wurx_lpf.sizing.toml"
+TABLE = "kit/sky130.toml"
+LIMITS = "signoff/biquad.limits.toml"
+POINT_NAMES = ("ibias_na", "vsr_mv", "vsd1_mv", "vsd2_mv", "gm_ns")
+STEP_ENDS = ("lo", "hi")
+STEP_AT = 10e-6
+STEP_RISE = {"lo": 2e-6, "hi": 0.05e-6}
+SETTLED_FRACTION = 0.05
+SMALLEST_EXCURSION = 1e-6
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def read_points(text):
+    """The deck's lines at each tuning point, in the order printed."""
+    found = {name: [] for name in POINT_NAMES}
+    for line in text.splitlines():
+        match = spice._VALUE.match(line)
+        if match and match[1].lower() in found:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise PostError(f"{match[1]} = {match[2]} is not a number") from None
+            if not np.isfinite(value):
+                raise PostError(f"{match[1]} = {match[2]} is not finite")
+            found[match[1].lower()].append(value)
+    counts = {name: len(values) for name, values in found.items()}
+    if len(set(counts.values())) != 1 or not counts["gm_ns"]:
+        raise PostError(f"the log holds unequal or no tuning points: {counts}")
+    return [dict(zip(POINT_NAMES, row)) for row in zip(*(found[name] for name in POINT_NAMES))]
+
+
+def read_step(path):
+    """Time and V_SD of M1 and M2 from the deck's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"the deck wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PostError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 100 or not np.allclose(data[:, 0], data[:, 2]):
+        raise PostError(f"{path.name} does not hold time with V_SD of both devices")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path.name} holds values that are not finite")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def overshoot_pct(time, value, step_at=STEP_AT):
+    """Recovery overshoot of the V_DS0 loop after a step that disturbs V_SD.
+
+    The excursion is the largest departure from the final value after the step. The overshoot is the
+    largest departure to the other side after that peak, in percent of the excursion."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    after = time >= step_at
+    if np.count_nonzero(after) < 10:
+        raise PostError("the run ends too soon after the step")
+    error = value[after] - value[-1]
+    peak = int(np.argmax(np.abs(error)))
+    excursion = error[peak]
+    if abs(excursion) < SMALLEST_EXCURSION:
+        raise PostError(f"the step moved V_SD by only {abs(excursion) * 1e6:.2f} uV, too little to judge")
+    tail = error[int(len(error) * 0.9):]
+    if np.max(np.abs(tail)) > SETTLED_FRACTION * abs(excursion):
+        raise PostError("V_SD has not settled in the last tenth of the run")
+    opposite = float(np.max(-np.sign(excursion) * error[peak:]))
+    if opposite <= 0.0:
+        return 0.0
+    return 100.0 * opposite / abs(excursion)
+
+
+def error_pct(predicted, simulated):
+    if simulated <= 0:
+        raise PostError(f"the simulated Gm {simulated:g} is not positive")
+    return 100.0 * (predicted - simulated) / simulated
+
+
+def figures(points, predicted, rt_ohm, steps):
+    lines = []
+    for point, prediction in zip(points, predicted):
+        lines.append(("error_pct", error_pct(prediction.gm * 1e9, point["gm_ns"])))
+    for point in points:
+        lines.append(("it_ratio", point["vsr_mv"] * 1e-3 / (rt_ohm * point["ibias_na"] * 1e-9)))
+    for tag, point in (("lo", points[0]), ("hi", points[-1])):
+        error = (point["vsd1_mv"] + point["vsd2_mv"]) / 2 - point["vsr_mv"]
+        lines.append((f"vds0_error_{tag}_mv", error))
+        lines.append((f"gm_{tag}_ns", point["gm_ns"]))
+    for tag in STEP_ENDS:
+        time, first, second = steps[tag]
+        start = STEP_AT + STEP_RISE[tag]
+        lines.append(("vsd_overshoot_pct", max(overshoot_pct(time, first, start), overshoot_pct(time, second, start))))
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise PostError("SIGNOFF_CORNER is not set")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PostError(f"{log} is missing")
+    points = read_points(log.read_text())
+    corner = sizing.corner_of(LIMITS, name)
+    table = kit.Table.load(TABLE)
+    rt_ohm, predicted = sizing.predicted_points(DESIGN, SIZING, table, corner,
+                                                [point["ibias_na"] * 1e-9 for point in points])
+    steps = {tag: read_step(folder / f"step_{tag}.txt") for tag in STEP_ENDS}
+    for key, value in figures(points, predicted, rt_ohm, steps):
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PostError, sizing.DesignError, kit.KitError, spice.SpiceError) as error:
+        print(f"boxtune post gm: {error}", file=sys.stderr)
+        sys.exit(1)

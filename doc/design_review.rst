@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table answers every finding of the plan's design review, the two cases of the second review and the faults found while the transconductor was built. Each row gives the failing case in short, its severity, what the design does about it, and the test or run that covers it. Where that test is not built yet, the row names the line of ``signoff/pending`` that stands for it. Figures name the run that made them. ``boxtune loops`` and ``boxtune sweep`` run on the schematic of the committed sizing, and ``signoff sim ... gm --schematic`` on the schematic as well; the sign-off run in CI repeats the gm bench on the extracted netlists.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The 198 mV common-mode swing at 0.2 fc does not fit the input window at ``ss_cold`` with a planned 0.35 V common mode, and a TIA with diode loads stops above about 0.26 V.
+     - fatal
+     - The TIA input stage is folded onto PMOS current-source loads. Every bound of the window (tail, TIA loads, TIA inputs, I_T cascode, output sink) is a relation of ``boxtune size``, which sets the common mode at the centre of the window over all corners and crossings and refuses a window narrower than the swing.
+     - ``tests/test_sizing.py`` (window by hand at ``ss_cold``, a 400 mV swing refused with its corner). ``boxtune sweep`` sweeps the input over the common mode plus and minus 100 mV at ``ss_cold``, ``sf_cold``, ``fs_cold``, ``sf_cold_lh`` and ``fs_hot_lh`` (``tests/test_sweep.py``): V_DS0 moves by at most 0.41 % and the smallest V_SD of the tail is 105 mV, at ``sf_cold_lh``, 10 kHz. The distortion bench is not built: ``biquad:spec:thd*``.
+   * - 2
+     - The common-mode V_DS0 loop integrates twice and had about 20 degrees of margin at ``ss_cold``, ibias,hi, and no bench stepped the transconductor at the ends of the range.
+     - serious
+     - The differential loop is compensated by Miller capacitors CC1 and CC2 from each conveyor gate to its drain, sized by ``boxtune size`` from the fold-mirror pole. The common-mode loop takes its zero from CS at ``s``, sized from the pair's gate transconductance at 1 kHz.
+     - ``boxtune loops`` at ibias,lo and ibias,hi at ``tt``, ``ss_cold`` and ``ff_hot``, both loops, with ``tests/test_loops.py``. The gm bench steps the input by 10 mV at both ends and prints ``vsd_overshoot_pct``, bounded by a goal of 25 %.
+   * - 3
+     - The drain nodes carry the TIA input capacitance, and their pole fell below 10 fc at the top of the range at ``ss_cold``.
+     - serious
+     - The Miller capacitors split the conveyor pole from the TIA's, so at the top of the range the drain nodes no longer set the crossover; N stays at 3.
+     - ``boxtune loops`` at ``ss_cold``, ibias,hi. The differential crossover at ibias,lo stays below 10 fc (listed miss in ``tests/test_loops.py``, see the last table).
+   * - 4
+     - The offset budget counted only the TIA inputs, and loads in weak inversion would fail the 10-sample linearity row most of the time.
+     - serious
+     - ``boxtune size`` budgets inputs, loads and folding mirrors and refuses a sigma above the design's ``tia_offset_sigma_mv``. The plan's aim of 0.6 mV is not reached (0.705 mV), because larger folding mirrors lower the fold pole that bounds the Miller crossover. The loads carry 1.25 ibias in moderate inversion at 1 kHz; strong inversion there would need a channel of about 300 um.
+     - ``tests/test_sizing.py`` (bound honoured 1 % either side). ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10`` prints ``vds0_error_lo_mv`` and ``vds0_error_hi_mv``. The 10-sample tuning row needs the tune bench: ``biquad:spec:tuning_linearity*``.
+   * - 5
+     - A tuning range of 18 covered only the tied sign-off corners and missed the skewed and untied crossings.
+     - serious
+     - ``boxtune size`` covers every crossing of the design file with 10 % margin at each end, including the eight ``sf``/``fs`` by ``hl``/``lh`` by temperature crossings. Supply current, gain and notch are judged in the 1 to 10 kHz band only.
+     - ``boxtune crossings`` runs the look bench at every corner and crossing on the extracted netlist (``doc/crossings.rst``): every one reaches 1 kHz at ibias,lo and 10 kHz at ibias,hi, the closest ``sf_cold_hl`` at 0.907 kHz and ``fs_hot_lh`` at 10.47 kHz. The tune deck at the crossings is not run yet: ``unbuilt:study:crossings``.
+   * - 6
+     - With fixed tuning points the judged band did not reach 1 and 10 kHz, so a 10.2 % law read 8.4 %, and the law was judged at ``tt`` only.
+     - serious
+     - The plan's tune bench bisects to exactly 1 and 10 kHz and the row ``tuning_linearity_corners`` judges every corner.
+     - The tune bench and its linearity script are not built: ``biquad:spec:tuning_linearity*``.
+   * - 7
+     - The settle bench took its final value from its own end, so a loop that never starts read as settled.
+     - serious
+     - The plan's settle bench takes the final value from its en-high operating point. Each transconductor holds its output at vss while ``en`` is low.
+     - The settle bench is not built: ``biquad:spec:enable_settling*``, and the fault ``unbuilt:fault:stuck_conveyors``.
+   * - 8
+     - With ``en`` low the ibias path was cut and the benches drove the pin from an ideal source.
+     - serious
+     - With ``en`` low the tuning pin is pulled to vss through a switch, so the pin keeps a DC path. Every bench and boxtune deck that feeds the tuning pin uses a PMOS mirror whose reference sits on its own supply.
+     - ``tests/test_benches.py`` refuses an ideal source on the tuning pin of the gm deck. The ``.op`` with ``en`` low belongs to the settle bench: ``biquad:spec:enable_settling*``.
+   * - 9
+     - One beta per corner was 16 to 20 % off at the pair's real overdrive.
+     - serious
+     - The kit table keys beta and V_GS by current density and V_SD, and the prediction takes them at the pair's operating point.
+     - ``tests/test_kit.py``: at the pair of the sizing at 1 and 10 kHz, a forced-current ``.op`` agrees with the table within 5 % in beta and 10 mV in V_SG at ``tt``, ``ss_cold`` and ``ff_hot``.
+   * - 10
+     - The locked pending list had no key for a planted fault or a crossing miss.
+     - serious
+     - The lock allows ``biquad:faults:*``, ``biquad:goals:*`` and ``crossings:*``.
+     - ``signoff run`` checks the lock on every CI run.
+   * - 11
+     - The output noise was budgeted at 100 uVrms, while the pair alone gives about 200 uVrms.
+     - minor
+     - None. The stretch limit of 150 uVrms stays and is expected to be missed, and no current is spent on it.
+     - The noise bench is not built. The stretch row gates nothing.
+   * - 12
+     - The lowest input left out the TIA's NMOS inputs, which set it when the pfet is fast and the nfet slow.
+     - serious
+     - The bound V_GS,TIA + V_DS,sat(TIA tail) + V_DS0 - V_SG is a relation of ``boxtune size`` at every corner and crossing, beside a like bound for the I_T cascode.
+     - ``tests/test_sizing.py`` (both bounds by hand, the larger taken in both orders). ``boxtune sweep`` at ``sf_cold`` prints the TIA tail's V_DS, at least 473 mV over the swing.
+   * - 13
+     - The range rested on predicted cut-offs at crossings that were never simulated together.
+     - serious
+     - The eight ``sf``/``fs`` by ``hl``/``lh`` crossings are in the design file, so the sizing widens the range for them; with them in, the window closed only after the tail and conveyor widths were raised. The look bench at those crossings found the cut-off at ibias,lo 14 to 25 % above the predicted pole, and ``sf_cold_hl`` at 1.056 kHz on the schematic, so the sizing's margin at the low end is 1.2 (``tuning_margin_low``).
+     - ``boxtune crossings`` with ``doc/crossings.rst``, as in finding 5. The tune deck at each crossing is not run yet: ``unbuilt:study:crossings``.
+
+Second review of the plan
+-------------------------
+
+Both cases of the second review repeat findings 12 and 13 above. Case 1 (the lowest input at ``sf``, -40 C, 10 kHz) was already handled as in finding 12; ``boxtune sweep`` at ``sf_cold`` shows the V_DS0 loop holding over the whole swing. Case 2 (the combined crossings) held for the plan: the first look at the eight crossings missed 1 kHz at ``sf_cold_hl``, which the widened low-end margin fixed; the tune deck at the crossings is still open under ``unbuilt:study:crossings``.
+
+Faults found while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - failing case
+     - severity
+     - fix
+     - test or run
+   * - I_T was 1.14 ibias at 1 kHz and 1.05 at 10 kHz, because MNT ran at 0.8 V on its drain against 0.39 V on its diode, behind a PMOS mirror.
+     - serious
+     - The tuning current enters stacked diodes, and MNT works through the cascode MNTK, whose gate is the top diode, so its drain sits at the voltage of the bottom diode. The sizing bounds the input so that ``r`` holds MNTK saturated.
+     - ``tests/test_bias.py`` (V_DS0 of the bias path within 3 % of the sizing at ``tt`` and ``ss_cold``). The gm bench prints ``it_ratio``, bounded by a goal of 0.97 to 1.03.
+   * - The kit table fitted the resistor at ``tt`` only, while the combined library's ``ss`` and ``ff`` files move ``res_high_po`` by -3.3 and +3.5 %.
+     - serious
+     - ``boxtune kit`` fits the resistor and the MIM at every process.
+     - ``tests/test_bias.py`` at ``ss_cold``.
+   * - The table interpolated V_GS linearly between V_DS rows, which in the triode region left V_SG up to 37 mV off.
+     - serious
+     - V_GS is interpolated as a cubic in log density and in log V_DS.
+     - ``tests/test_kit.py`` (V_SG within 10 mV at the pair's operating points).
+   * - The TIA inputs at W 9 um sit 11 to 13 mV below the W 1 um table at ``sf``, -40 C.
+     - minor
+     - The kit table also holds the TIA inputs and loads at their own widths, and the window and offset relations use them.
+     - ``tests/test_kit.py`` (V_GS at W 9 um and V_DS,sat at W 18.8 um within 10 mV).
+   * - A low-threshold pfet carries 2 to 10 nA per square at V_GS = 0 at 85 C, so at ibias,lo the PMOS bias and the TIA loads lie below the kit table's reach at ``fs`` and ``ff``, hot.
+     - minor
+     - ``boxtune size`` takes V_DS,sat of such a device as the weak-inversion floor 3 kT/q, and the kit table marks the case apart from any other query outside it.
+     - ``tests/test_sizing.py`` (the floor below the table, any other miss raised).
+   * - Gmin and source stepping end at ``ss_cold`` in a state of the block with every conveyor off and ``vout`` near 0.5 V. A transient from ``en`` low never reaches it, and a transient started in it leaves it.
+     - minor
+     - The look bench takes its operating point from a transient at full supply (ngspice's ``optran``); boxtune's own decks of the transconductor skip gmin stepping.
+     - The look bench at ``ss_cold``; the settle bench, which starts from ``en`` low, is not built: ``biquad:spec:enable_settling*``.
+   * - The output conductance of low-threshold conveyors (Early voltage about 3.5 V at any length) made go/Gm 5 to 8 %, a DC gain error near 0.6 dB.
+     - serious
+     - M3 to M6 are regular-threshold ``nfet_01v8``, and the PMOS output mirror is cascoded.
+     - The tune bench's ``dc_gain`` row is not built: ``biquad:spec:dc_gain*``.
+   * - At ibias,lo the differential loop crosses over at 2.9 to 4.4 fc, below the plan's 10 fc, because the conveyor's gain into the pair's drain conductance is about V_DS0 / (n kT/q), below one there. The transconductance then carries a pole near the crossover, which lifts the cut-off at the bottom of the range.
+     - open
+     - The sizing's low-end margin covers the lift. At the 1 kHz point of the band the ratio is about twice as large; the tune bench will show what is left in the tuning law.
+     - Listed miss in ``tests/test_loops.py`` with its figures.

@@ -1,0 +1,78 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from boxtune import render, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
+
+
+def test_tuning_points_are_log_spaced_with_both_ends():
+    points = render.tuning_points(4e-9, 120e-9, 5)
+    assert points[0] == pytest.approx(4e-9) and points[-1] == pytest.approx(120e-9)
+    ratios = [b / a for a, b in zip(points, points[1:])]
+    assert ratios == pytest.approx([30 ** 0.25] * 4)
+    for low, high, count in ((120e-9, 4e-9, 5), (4e-9, 4e-9, 5), (0.0, 1e-9, 5), (4e-9, 120e-9, 1)):
+        with pytest.raises(ValueError):
+            render.tuning_points(low, high, count)
+
+
+@pytest.fixture(scope="module")
+def gm_deck(tmp_path_factory):
+    out = tmp_path_factory.mktemp("benches")
+    paths = {path.name: path for path in render.benches(SIZING, out)}
+    assert set(paths) == {"gm.sp", "look.sp"}
+    return paths["gm.sp"].read_text()
+
+
+@pytest.fixture(scope="module")
+def look_deck(tmp_path_factory):
+    out = tmp_path_factory.mktemp("look")
+    return {path.name: path for path in render.benches(SIZING, out)}["look.sp"].read_text()
+
+
+def test_look_deck_loads_the_output_and_spans_the_range(look_deck):
+    committed = sizing.load(SIZING)
+    assert look_deck.splitlines()[0].startswith("* ")
+    assert re.search(r"^cload vout 0 0\.5p$", look_deck, re.M)
+    currents = [float(value) for value in re.findall(r"^alter iref dc = (\S+)$", look_deck, re.M)]
+    assert currents == pytest.approx([committed["filter"]["ibias_lo_na"] * 1e-9,
+                                      committed["filter"]["ibias_hi_na"] * 1e-9], rel=1e-5)
+    assert re.search(r"^xmpo ibs ref vdd vdd sky130_fd_pr__pfet_01v8_lvt", look_deck, re.M)
+    assert "meas ac gain_lo_db find gain at=10" in look_deck
+
+
+def test_gm_deck_spans_the_datasheet_range(gm_deck):
+    committed = sizing.load(SIZING)
+    currents = [float(value) for value in re.findall(r"^alter iref dc = (\S+)$", gm_deck, re.M)]
+    points, steps = currents[:render.GM_POINTS], currents[render.GM_POINTS:]
+    assert points[0] == pytest.approx(committed["filter"]["ibias_lo_na"] * 1e-9, rel=1e-5)
+    assert points[-1] == pytest.approx(committed["filter"]["ibias_hi_na"] * 1e-9, rel=1e-5)
+    assert steps == [points[0], points[-1]]
+
+
+def test_gm_deck_is_a_plain_deck_with_a_transistor_source(gm_deck):
+    lines = gm_deck.splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[-1] == ".end"
+    assert re.search(r"^vdd vdd 0 \{vdd\}$", gm_deck, re.M)
+    assert re.search(r"^xmpo ibs ref vdd vdd sky130_fd_pr__pfet_01v8_lvt", gm_deck, re.M)
+    assert not re.search(r"^i\w* \S+ ib\b", gm_deck, re.M), "no ideal source may drive the tuning pin"
+    assert not re.search(r"\bm=", gm_deck)
+    assert gm_deck.count("wrdata step_") == 2
+
+
+def test_step_is_the_datasheet_size(gm_deck):
+    pulses = re.findall(r"pulse\(0 (\S+)m|\[ 0 (\S+)m", gm_deck)
+    assert {float(a or b) for a, b in pulses} == {render.STEP_MV}
+
+
+def test_missing_or_garbled_sizing_is_refused(tmp_path):
+    with pytest.raises(sizing.DesignError):
+        render.benches(tmp_path / "none.toml", tmp_path)
+    (tmp_path / "garbled.toml").write_text("[filter\nvcm = 0.2\n")
+    with pytest.raises(sizing.DesignError):
+        render.benches(tmp_path / "garbled.toml", tmp_path)

@@ -1,6 +1,6 @@
 # boxtune
 
-boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs, renders SPICE netlists from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V.
+boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs, renders SPICE netlists and ngspice benches from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V.
 
 ## Setup and use
 
@@ -8,7 +8,7 @@ The project needs ngspice, Magic, netgen, the sky130A PDK under `$PDK_ROOT`, Pyt
 
 Install and run the main job, from the kit table up to and including the sign-off run:
 
-    python3 -m pip install -e ".[test]" && make rebuilt netlist layout && signoff run signoff/biquad.toml
+    python3 -m pip install -e ".[test]" && make rebuilt netlist benches layout && signoff run signoff/biquad.toml
 
 Run the tests:
 
@@ -20,7 +20,10 @@ Run the tests:
 |---|---|---|
 | `boxtune kit DESIGN` | the kit's ngspice models | `kit/sky130.toml` |
 | `boxtune size DESIGN` | the design file and the kit table | `designs/NAME.sizing.toml` |
-| `boxtune netlist SIZING` | the sizing | `build/netlist/gm_ota.spice` |
-| `boxtune layout SIZING` | the sizing | `build/layout/gm_ota.tcl` and `.gds` |
+| `boxtune netlist SIZING` | the sizing | `build/netlist/*.spice` |
+| `boxtune benches SIZING` | the sizing | `build/benches/*.sp` |
+| `boxtune layout SIZING` | the sizing | `build/layout/*.tcl` and `.gds` |
+| `boxtune loops SIZING` | the sizing | loop gain of the V_DS0 loops, `build/loops/report.md` |
+| `boxtune sweep SIZING` | the sizing | DC sweep of the input common mode at the cold corners |
 
-The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy.
+The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy. `make all` runs the first five steps.
