@@ -946,22 +946,29 @@ class Routing:
         linked = [False] * len(groups)
         linked[0] = True
         paths = []
-        while not all(linked):
-            index = min((index for index, done in enumerate(linked) if not done),
-                        key=lambda index: distance(grid, tree, groups[index]))
-            targets = {pin.entry: pin for pin in groups[index]}
+
+        def reach(targets, message):
+            """The path to the targets, claimed; or, where none is free, the nets that block it."""
             path = grid.search(net, tree, targets)
             if path is None:
                 forced = grid.search(net, tree, targets, force=True)
                 for node in paths_nodes(paths):
                     grid.release(net, node)
                 if forced is None:
-                    raise LayoutError(f"no path exists for {net}")
-                return {other for node in forced for other in grid.blockers(net, node)}
+                    raise LayoutError(message)
+                return None, {other for node in forced for other in grid.blockers(net, node)}
             for node in path:
                 grid.claim(net, node)
             paths.append(path)
             tree.update(path)
+            return path, None
+
+        while not all(linked):
+            index = min((index for index, done in enumerate(linked) if not done),
+                        key=lambda index: distance(grid, tree, groups[index]))
+            _, blocked = reach({pin.entry: pin for pin in groups[index]}, f"no path exists for {net}")
+            if blocked is not None:
+                return blocked
             linked[index] = True
 
         # a port needs met3 for its label, at the leaf's side where the block meets it
@@ -969,18 +976,9 @@ class Routing:
             targets = self.exit_targets(net)
             reached = sorted(node for node in tree if node in targets)
             if not reached:
-                path = grid.search(net, tree, targets)
-                if path is None:
-                    forced = grid.search(net, tree, targets, force=True)
-                    for node in paths_nodes(paths):
-                        grid.release(net, node)
-                    if forced is None:
-                        raise LayoutError(f"the port {net} can't reach met3")
-                    return {other for node in forced for other in grid.blockers(net, node)}
-                for node in path:
-                    grid.claim(net, node)
-                paths.append(path)
-                tree.update(path)
+                path, blocked = reach(targets, f"the port {net} can't reach met3")
+                if blocked is not None:
+                    return blocked
                 reached = [path[-1]]
             self.exits[net] = reached[len(reached) // 2]
 

@@ -104,21 +104,11 @@ def deck(cell_text, corner, ibias, mode, hint=None):
 
 
 def read_loop(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"ngspice wrote no {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise LoopError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 8 or data.shape[0] < 3:
-        raise LoopError(f"{path} does not hold the four loop vectors")
-    frequency = data[:, 0]
-    if not all(np.allclose(frequency, data[:, column]) for column in (2, 4, 6)):
-        raise LoopError(f"{path} holds vectors at different frequencies")
-    tv = data[:, 1] + 1j * data[:, 3]
-    ti = data[:, 5] + 1j * data[:, 7]
-    return frequency, middlebrook(tv, ti)
+        frequency, (tvr, tvi, tir, tii) = spice.read_columns(path, 4)
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
+    return frequency, middlebrook(tvr + 1j * tvi, tir + 1j * tii)
 
 
 def points(sizing_path, design_path, limits_path):

@@ -169,3 +169,21 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise SpiceError(f"{path} holds values that are not finite")
     return {_vector_name(name): table[:, column].copy() for column, name in enumerate(names)}
+
+
+def read_columns(path, count, least=3):
+    """The columns of an ngspice wrdata file, which writes the scale before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < least:
+        raise SpiceError(f"{path.name} does not hold {count} vectors of {least} points or more")
+    if not all(np.allclose(data[:, 0], data[:, column]) for column in range(2, 2 * count, 2)):
+        raise SpiceError(f"{path.name} holds vectors on different scales")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name} holds values that are not finite")
+    return data[:, 0], [data[:, column] for column in range(1, 2 * count, 2)]

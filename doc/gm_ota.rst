@@ -174,3 +174,8 @@ Mismatch
 --------
 
 Ten mismatch samples at ``tt`` (run: ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10``) give a V_DS0 error from -1.25 to +1.42 mV with a spread (sigma) of 0.84 mV at ibias,lo, and -1.19 to +1.24 mV, sigma 0.78 mV, at ibias,hi. Gm at ibias,lo runs from 20.3 to 30.2 nS, and I_T / ibias from 0.906 to 1.082, since the diode of ``lpf_bias`` and MNT lie in different cells. The sizing's budget of the TIA's common-mode offset is 0.705 mV for one sigma (inputs 0.455, loads 0.311, folding mirrors 0.440 mV), above the plan's aim of 0.6 mV; larger folding mirrors would lower the fold pole that sets the Miller capacitor. At 1 kHz, where V_DS0 is 13.9 mV, one sigma of offset moves Gm by about 6 %.
+
+Layout
+------
+
+``boxtune layout`` draws the cell from the committed sizing as a block of 125.64 by 93.95 um (11,803 um2, against the project's goal of 12,000 um2). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre; full dummies at both ends would take the cell to about 13,000 um2. Every port leaves on met3 at the right edge and is labelled there.

@@ -43,18 +43,11 @@ def read_points(text):
 
 def read_step(path):
     """Time and V_SD of M1 and M2 from the deck's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"the deck wrote no {path.name}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PostError(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != 4 or data.shape[0] < 100 or not np.allclose(data[:, 0], data[:, 2]):
-        raise PostError(f"{path.name} does not hold time with V_SD of both devices")
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path.name} holds values that are not finite")
-    return data[:, 0], data[:, 1], data[:, 3]
+        time, (first, second) = spice.read_columns(path, 2, least=100)
+    except spice.SpiceError as error:
+        raise PostError(str(error)) from None
+    return time, first, second
 
 
 def overshoot_pct(time, value, step_at=STEP_AT):
