@@ -29,7 +29,7 @@ def _benches(args):
 
 
 def _loops(args):
-    rows = loops.run(args.sizing, args.design, args.limits, args.jobs)
+    rows = loops.run(args.sizing, args.limits, args.jobs)
     committed = sizing.load(args.sizing)
     fc = {(name, end): committed["corner"][name][f"fc_ibias_{end}_khz"] * 1e3
           for name in loops.CORNERS for end in ("lo", "hi")}

@@ -111,7 +111,7 @@ def read_loop(path):
     return frequency, middlebrook(tvr + 1j * tvi, tir + 1j * tii)
 
 
-def points(sizing_path, design_path, limits_path):
+def points(sizing_path, limits_path):
     committed = sizing.load(sizing_path)
     low, high = committed["filter"]["ibias_lo_na"] * 1e-9, committed["filter"]["ibias_hi_na"] * 1e-9
     corners = [sizing.corner_of(limits_path, name) for name in CORNERS]
@@ -136,8 +136,8 @@ def run_one(cell_text, committed, corner, end, current, mode):
     return margin(frequency, loop)
 
 
-def run(sizing_path, design_path="designs/wurx_lpf.toml", limits_path="signoff/biquad.limits.toml", jobs=2):
-    committed, jobs_list = points(sizing_path, design_path, limits_path)
+def run(sizing_path, limits_path="signoff/biquad.limits.toml", jobs=2):
+    committed, jobs_list = points(sizing_path, limits_path)
     cell_text = render.gm_ota(committed, sizing_path, probe=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_one, cell_text, committed, *job) for job in jobs_list]

@@ -321,7 +321,7 @@ def size(design, table):
                 raise ClosureError(f"window: the input common mode {vcm:.3f} V with {swing * 1e3:.0f} mV of swing "
                                    f"leaves the window {window.low:.3f} to {window.high:.3f} V at {tag}, at {name}")
 
-    compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical, unit_side)
+    compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical)
 
     return {"pair_l": pair_l, "rt_ohm": rt_typ, "rt_segment_l": segment_l, "rt_units": rt_units,
             "compensation": compensation, "caps": caps,
@@ -330,7 +330,7 @@ def size(design, table):
             "offset_terms": sigma_terms, "records": records, "typical": typical.name}
 
 
-def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical, unit_side):
+def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical):
     """Miller capacitors CC1 and CC2 from the fold-mirror pole, and CS at s from the common-mode zero."""
     ratio = _get(design, "transconductor.compensation.miller_fold_ratio", float)
     fold = _geometry(design, "fold_mirror")
@@ -348,7 +348,7 @@ def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typic
     # CS as MOS capacitor units, from the zero at the typical 1 kHz point
     zero_ratio = _get(design, "transconductor.compensation.cm_zero_fc_ratio", float)
     unit = _get(design, "transconductor.compensation.cs_unit_pf", float) * 1e-12
-    typical_corner, typical_core = corners[typical.name][0], corners[typical.name][1]
+    typical_core = corners[typical.name][1]
     point = records[typical.name][3]["1khz"][1]
     fc_low = _get(design, "filter.fc_low_khz", float) * 1e3
     needed = typical_core.division * point.gm / (2.0 * math.pi * zero_ratio * fc_low)

@@ -156,7 +156,7 @@ def test_missing_or_garbled_loop_file_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def design_loops():
-    rows = loops.run(SIZING, ROOT / "designs" / "wurx_lpf.toml", LIMITS, jobs=2)
+    rows = loops.run(SIZING, LIMITS, jobs=2)
     return {(name, end, mode): result for name, end, current, mode, result in rows}
 
 
