@@ -638,26 +638,23 @@ class Table:
                            + ", ".join(f"{value:g}" for value in entry["lengths"]))
         return self.mos[(device, float(entry["w"]), process, temps[0], lengths[0])]
 
-    def _grid(self, name, device, process, temp, l, density, vds, w=None):
+    def _locate(self, device, process, temp, l, density, vds, w=None):
         entry = self._entry(device, process, temp, l, w)
-        rows = _bracket(self.vds_grid, vds, "|V_DS|")
-        columns = _bracket(self.density, density, "density", log=True)
-        if name == "vgs":
-            return self._smooth(entry, device, process, temp, l, rows, columns, density, vds)
+        return entry, _bracket(self.vds_grid, vds, "|V_DS|"), _bracket(self.density, density, "density", log=True)
+
+    def _blend_beta(self, entry, device, process, temp, l, rows, columns, vds):
         value = 0.0
         for row, row_weight in rows:
             first = entry["first"][row]
-            stored = entry[name][row]
+            stored = entry["beta"][row]
             across = 0.0
             for column, weight in columns:
                 if not first <= column < first + len(stored):
-                    raise self._unreached(name, device, process, temp, l, row, column)
-                point = float(stored[column - first])
-                across += weight * math.log(point)
+                    raise self._unreached("beta", device, process, temp, l, row, column)
+                across += weight * math.log(float(stored[column - first]))
 
             # beta runs close to 1/vds in weak inversion, so gm per square (beta vds) is blended instead
-            across = math.exp(across) * self.vds_grid[row]
-            value += row_weight * across
+            value += row_weight * math.exp(across) * self.vds_grid[row]
         return value / float(vds)
 
     def _unreached(self, name, device, process, temp, l, row, column):
@@ -665,7 +662,7 @@ class Table:
                         f"|V_DS| {self.vds_grid[row]:g} V, density {self.density[column]:g} A per square, "
                         f"because |V_GS| from 0 to {self.data['vgs_max']:g} V does not reach it")
 
-    def _smooth(self, entry, device, process, temp, l, rows, columns, density, vds):
+    def _smooth_vgs(self, entry, device, process, temp, l, rows, columns, density, vds):
         """|V_GS| by cubic interpolation over log density in each row, then over log |V_DS| across rows.
 
         V_GS of a triode device runs close to 1 / V_DS, so a linear blend between the rows 10 and 20 mV is
@@ -697,10 +694,12 @@ class Table:
 
     def beta(self, device, process, temp, l, density, vds, w=None):
         """A/V^2 per square; log beta over log density, then beta |V_DS| linear over |V_DS|."""
-        return self._grid("beta", device, process, temp, l, density, vds, w)
+        entry, rows, columns = self._locate(device, process, temp, l, density, vds, w)
+        return self._blend_beta(entry, device, process, temp, l, rows, columns, vds)
 
     def vgs(self, device, process, temp, l, density, vds, w=None):
-        return self._grid("vgs", device, process, temp, l, density, vds, w)
+        entry, rows, columns = self._locate(device, process, temp, l, density, vds, w)
+        return self._smooth_vgs(entry, device, process, temp, l, rows, columns, density, vds)
 
     def vt(self, device, process, temp, l, w=None):
         return float(self._entry(device, process, temp, l, w)["vt"])
@@ -711,12 +710,9 @@ class Table:
         value = 0.0
         for index, weight in _bracket(self.sat_density, density, "saturation density", log=True):
             if not first <= index < first + len(stored):
-                if index < first:
-                    raise Unreached(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at "
-                                    f"density {self.sat_density[index]:g} A per square, because |V_GS| >= 0 does "
-                                    "not reach it")
-                raise KitError(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at density "
-                               f"{self.sat_density[index]:g} A per square, because |V_GS| >= 0 does not reach it")
+                error = Unreached if index < first else KitError
+                raise error(f"{name} of {device} L {l:g} at {process}, {temp:g} C is not in the table at density "
+                            f"{self.sat_density[index]:g} A per square, because |V_GS| >= 0 does not reach it")
             value += weight * float(stored[index - first])
         return value
 

@@ -201,14 +201,6 @@ def differential_range(point):
 
 
 
-@dataclass(frozen=True)
-class Compensation:
-    miller: float          # F, each of CC1 and CC2, from o to d
-    miller_crossover: float   # Hz, gm_in / (2 pi C_c) at the point that sized it
-    fold_pole: float       # Hz, gm of the fold mirror over its gate capacitance, same point
-    cm_zero: float         # Hz, g_mp / (2 pi C_s) at the typical 1 kHz point
-
-
 def fold_pole(table, corner, core, fold, ibias):
     """Pole of the fold mirror MDA/MNA: gm of the diode over both gates."""
     current = (core.tia_load_ratio - core.tia_tail_ratio / 4.0) * ibias
