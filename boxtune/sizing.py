@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import tomllib
 from pathlib import Path
@@ -546,7 +547,6 @@ def predicted_points(design_path, sizing_path, table, corner, currents):
     rt_ohm = sheet * squares + end * rt["units"]
     core = _core(design, float(cell["M1"]["l"]), rt_ohm)
     pair = Geometry(float(cell["M1"]["w"]), float(cell["M1"]["l"]), int(cell["M1"]["units"]))
-    core = relations.Core(**{**core.__dict__, "pair": pair,
-                             "division": float(committed["transconductor"]["division"]),
-                             "tail_ratio": float(committed["transconductor"]["tail_ratio"])})
+    core = dataclasses.replace(core, pair=pair, division=float(committed["transconductor"]["division"]),
+                               tail_ratio=float(committed["transconductor"]["tail_ratio"]))
     return rt_ohm, [relations.operating_point(table, corner, core, current) for current in currents]

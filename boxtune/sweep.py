@@ -8,7 +8,6 @@ BUILD = Path("build/sweep")
 SPAN = 0.100
 STEPS = 40
 CORNERS = ("ss_cold", "sf_cold", "fs_cold", "sf_cold_lh", "fs_hot_lh")
-SOURCE = {"w": 2, "l": 20}
 NAMES = ("vsd_m0_min", "vds_ma_min", "vds_mb_min", "vds_mc_min", "vds_tail_min", "vds_itk_min",
          "vsd_load_min", "vds0_dev_pct", "out_dev_pct")
 
@@ -31,8 +30,8 @@ def deck(cell_text, corner, ibias, vcm, branch):
              f"vdd vdd 0 {corner.vdd:g}", f"vddr vddr 0 {corner.vdd:g}", f"ven en 0 {corner.vdd:g}",
              f"vin in 0 {vcm:g}", "vinp inp in 0", "vinn inn in 0", "vout out in 0",
              f"iref ref 0 {ibias:.6g}",
-             f"xmpr ref ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w={SOURCE['w']} l={SOURCE['l']}",
-             f"xmpo ib ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={SOURCE['w']} l={SOURCE['l']}",
+             f"xmpr ref ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w={render.SOURCE['w']} l={render.SOURCE['l']}",
+             f"xmpo ib ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={render.SOURCE['w']} l={render.SOURCE['l']}",
              "xbias ib en vbn vdd 0 lpf_bias", "xdut inp inn out ib vbn en vdd 0 gm_ota",
              # gmin stepping never converges on this cell, so ngspice goes straight to source stepping
              ".option gminsteps=0",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, sizing, spice
+from .. import kit, render, sizing, spice
 
 DESIGN = "designs/wurx_lpf.toml"
 SIZING = "designs/wurx_lpf.sizing.toml"
@@ -12,8 +12,8 @@ TABLE = "kit/sky130.toml"
 LIMITS = "signoff/biquad.limits.toml"
 POINT_NAMES = ("ibias_na", "vsr_mv", "vsd1_mv", "vsd2_mv", "gm_ns")
 STEP_ENDS = ("lo", "hi")
-STEP_AT = 10e-6
-STEP_RISE = {"lo": 2e-6, "hi": 0.05e-6}
+STEP_AT = render.STEP_AT_US * 1e-6
+STEP_RISE = {end: value * 1e-6 for end, value in render.STEP_RISE_US.items()}
 SETTLED_FRACTION = 0.05
 SMALLEST_EXCURSION = 1e-6
 
