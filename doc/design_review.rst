@@ -84,7 +84,7 @@ Findings of the plan's review
 Second review of the plan
 -------------------------
 
-Both cases of the second review repeat findings 12 and 13 above. Case 1 (the lowest input at ``sf``, -40 C, 10 kHz) was already handled as in finding 12; ``boxtune sweep`` at ``sf_cold`` shows the V_DS0 loop holding over the whole swing. Case 2 (the combined crossings) held for the plan: the first look at the eight crossings missed 1 kHz at ``sf_cold_hl``, which the widened low-end margin fixed; the tune deck at the crossings is still open under ``unbuilt:study:crossings``.
+Both cases of the second review repeat findings 12 and 13 above. Case 1 (the lowest input at ``sf``, -40 C, 10 kHz) was already handled as in finding 12; ``boxtune sweep`` at ``sf_cold`` shows the V_DS0 loop holding over the whole swing. Case 2 (the combined crossings) held for the plan: the first look at the eight crossings missed 1 kHz at ``sf_cold_hl``, which the widened low-end margin fixed. ``tests/test_crossings.py`` keeps that crossing and ``fs_hot_lh`` as cases on the schematic, at 0.976 kHz at ibias,lo and 11.08 kHz at ibias,hi (run: ``pytest tests/test_crossings.py``), and the tune deck at the crossings is still open under ``unbuilt:study:crossings``.
 
 Faults found while building
 ---------------------------

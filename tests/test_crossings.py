@@ -46,3 +46,14 @@ def test_typical_corner_on_the_schematic_reaches_the_band():
     (row,) = crossings.run(SIZING, DESIGN, names=["tt"])
     assert row.misses == []
     assert -0.5 < row.values["gain_lo_db"] < 0 and -0.5 < row.values["gain_hi_db"] < 0
+
+
+@pytest.mark.parametrize("name, limit, edge", [
+    ("sf_cold_hl", "tuning_low", "fc_lo_khz"),
+    ("fs_hot_lh", "tuning_high", "fc_hi_khz"),
+])
+def test_crossings_that_bound_the_range_reach_the_band(name, limit, edge):
+    # sf_cold_hl missed 1 kHz at ibias,lo before the low-end margin was widened
+    (row,) = crossings.run(SIZING, DESIGN, names=[name])
+    assert limit not in row.misses, f"{name}: {edge} = {row.values[edge]}"
+    assert row.misses == []
