@@ -105,27 +105,31 @@ def run(deck, folder, name="deck"):
     return done.stdout
 
 
-def values(text, names):
-    """The printed 'name = number' lines of a log, for exactly the given names."""
-    found = {}
+def printed(text, names):
+    """Every value that a log prints as 'name = number' for the given names, in the order printed."""
+    found = {name.lower(): [] for name in names}
     for line in text.split("\n"):
         match = _VALUE.match(line)
-        if match:
-            found.setdefault(match[1].lower(), []).append(match[2])
+        if match and match[1].lower() in found:
+            try:
+                number = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{match[1]} = {match[2]} is not a number") from None
+            if not np.isfinite(number):
+                raise SpiceError(f"{match[1]} = {match[2]} is not finite")
+            found[match[1].lower()].append(number)
+    return {name: found[name.lower()] for name in names}
+
+
+def values(text, names):
+    """The printed 'name = number' lines of a log, for exactly the given names."""
     result = {}
-    for name in names:
-        printed = found.get(name.lower())
-        if not printed:
+    for name, numbers in printed(text, names).items():
+        if not numbers:
             raise SpiceError(f"the log prints no value of {name}")
-        if len(printed) > 1:
-            raise SpiceError(f"the log prints {name} {len(printed)} times")
-        try:
-            number = float(printed[0])
-        except ValueError:
-            raise SpiceError(f"{name} = {printed[0]} is not a number") from None
-        if not np.isfinite(number):
-            raise SpiceError(f"{name} = {printed[0]} is not finite")
-        result[name] = number
+        if len(numbers) > 1:
+            raise SpiceError(f"the log prints {name} {len(numbers)} times")
+        result[name] = numbers[0]
     return result
 
 

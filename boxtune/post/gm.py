@@ -24,17 +24,10 @@ class PostError(RuntimeError):
 
 def read_points(text):
     """The deck's lines at each tuning point, in the order printed."""
-    found = {name: [] for name in POINT_NAMES}
-    for line in text.splitlines():
-        match = spice._VALUE.match(line)
-        if match and match[1].lower() in found:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise PostError(f"{match[1]} = {match[2]} is not a number") from None
-            if not np.isfinite(value):
-                raise PostError(f"{match[1]} = {match[2]} is not finite")
-            found[match[1].lower()].append(value)
+    try:
+        found = spice.printed(text, POINT_NAMES)
+    except spice.SpiceError as error:
+        raise PostError(str(error)) from None
     counts = {name: len(values) for name, values in found.items()}
     if len(set(counts.values())) != 1 or not counts["gm_ns"]:
         raise PostError(f"the log holds unequal or no tuning points: {counts}")
