@@ -118,16 +118,24 @@ def test_garbled_design_fails(tmp_path):
         sizing.read_design(path)
 
 
-def test_design_naming_nokit_is_refused(tmp_path):
-    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"')
-    path = tmp_path / "nokit.toml"
+def edited_design(tmp_path, *edits):
+    """The design file with each (old, new) edit made, and its limits file found from any folder."""
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text()
+    limits = ('limits = "signoff/biquad.limits.toml"', f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"')
+    for old, new in (*edits, limits):
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "design.toml"
     path.write_text(text)
+    return path
+
+
+def test_design_naming_nokit_is_refused(tmp_path):
     with pytest.raises(kit.KitError, match="nokit"):
-        sizing.read_design(path)
+        sizing.read_design(edited_design(tmp_path, ('kit = "sky130"', 'kit = "nokit"')))
 
 
 def test_missing_and_garbled_kit_table_fail(tmp_path):
-    design = sizing.read_design(ROOT / "designs" / "wurx_lpf.toml")
     with pytest.raises(kit.KitError):
         kit.Table.load(tmp_path / "none.toml")
     (tmp_path / "garbled.toml").write_text("kit = \"sky130\"\n[[device\n")
@@ -136,10 +144,7 @@ def test_missing_and_garbled_kit_table_fail(tmp_path):
 
 
 def test_narrow_window_is_refused_naming_the_corner(tmp_path):
-    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace("signal_vpp = 0.200", "signal_vpp = 0.400")
-    path = tmp_path / "wide_signal.toml"
-    path.write_text(text.replace('limits = "signoff/biquad.limits.toml"',
-                                 f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"'))
+    path = edited_design(tmp_path, ("signal_vpp = 0.200", "signal_vpp = 0.400"))
     table = kit.Table.load(ROOT / "kit" / "sky130.toml")
     with pytest.raises(relations.ClosureError, match="window.*at "):
         sizing.size(sizing.read_design(path), table)
@@ -180,12 +185,8 @@ def test_cm_zero_by_hand():
 # the design's own bound on the TIA offset
 
 def offset_design(tmp_path, sigma_mv):
-    text = (ROOT / "designs" / "wurx_lpf.toml").read_text()
-    text = text.replace("tia_offset_sigma_mv = 0.75", f"tia_offset_sigma_mv = {sigma_mv}")
-    text = text.replace('limits = "signoff/biquad.limits.toml"', f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"')
-    path = tmp_path / f"offset_{sigma_mv}.toml"
-    path.write_text(text)
-    return sizing.read_design(path)
+    bound = ("tia_offset_sigma_mv = 0.75", f"tia_offset_sigma_mv = {sigma_mv}")
+    return sizing.read_design(edited_design(tmp_path, bound))
 
 
 def test_offset_bound_is_honoured_just_past_it(tmp_path):
@@ -199,11 +200,8 @@ def test_offset_bound_is_honoured_just_past_it(tmp_path):
 
 
 def test_design_without_the_offset_bound_fails(tmp_path):
-    text = (ROOT / "designs" / "wurx_lpf.toml").read_text().replace("tia_offset_sigma_mv = 0.75\n", "")
-    path = tmp_path / "no_bound.toml"
-    path.write_text(text)
     with pytest.raises(sizing.DesignError, match="tia_offset_sigma_mv"):
-        sizing.read_design(path)
+        sizing.read_design(edited_design(tmp_path, ("tia_offset_sigma_mv = 0.75\n", "")))
 
 
 class LeakyTable(FlatTable):
