@@ -43,7 +43,7 @@ def _loops(args):
 
 
 def _sweep(args):
-    rows = sweep.run(args.sizing, args.design, args.limits, args.jobs)
+    rows = sweep.run(args.sizing, args.design, args.jobs)
     print("| corner | point | ibias (nA) | " + " | ".join(sweep.NAMES) + " |")
     print("|---|---|---|" + "---|" * len(sweep.NAMES))
     for row in rows:
@@ -101,19 +101,22 @@ def main(argv=None):
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/benches")
     step.set_defaults(run=_benches)
-    for name, run, text in (("loops", _loops, "loop gain of the V_DS0 loops at both ends of the range"),
-                            ("sweep", _sweep, "DC sweep of the input common mode at the cold corners"),
-                            ("crossings", _crossings, "the look bench at every corner and crossing, untied")):
+    # the loops take their corners from the limits file, the sweep and the crossings from the design file
+    for name, run, text, (option, default) in (
+            ("loops", _loops, "loop gain of the V_DS0 loops at both ends of the range",
+             ("--limits", "signoff/biquad.limits.toml")),
+            ("sweep", _sweep, "DC sweep of the input common mode at the cold corners",
+             ("--design", "designs/wurx_lpf.toml")),
+            ("crossings", _crossings, "the look bench at every corner and crossing, untied",
+             ("--design", "designs/wurx_lpf.toml"))):
         step = commands.add_parser(name, help=text)
         step.add_argument("sizing")
-        step.add_argument("--design", default="designs/wurx_lpf.toml")
-        step.add_argument("--limits", default="signoff/biquad.limits.toml")
+        step.add_argument(option, default=default)
         step.add_argument("--jobs", type=int, default=2)
         step.set_defaults(run=run)
     step.add_argument("--only", nargs="*")
     step.add_argument("--netlist", help="an extracted netlist of lpf_biquad, from signoff extract")
     step.add_argument("-o", "--out")
-    step.set_defaults(run=_crossings)
     step = commands.add_parser("layout", help="write the Magic Tcl and run Magic")
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/layout")

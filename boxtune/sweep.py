@@ -57,7 +57,7 @@ def deck(cell_text, corner, ibias, vcm, branch):
     return "\n".join(lines) + "\n"
 
 
-def run(sizing_path, design_path="designs/wurx_lpf.toml", limits_path="signoff/biquad.limits.toml", jobs=2):
+def run(sizing_path, design_path="designs/wurx_lpf.toml", jobs=2):
     committed = sizing.load(sizing_path)
     design = sizing.read_design(design_path)
     corners = {corner.name: corner for corner in design["_corners"] + design["_crossings"]}

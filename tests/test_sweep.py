@@ -13,7 +13,7 @@ TEMPS = {"ss_cold": -40, "sf_cold": -40, "fs_cold": -40, "sf_cold_lh": -40, "fs_
 
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
-    return {(item.corner, item.point): item for item in sweep.run(SIZING, DESIGN, ROOT / "signoff" / "biquad.limits.toml")}
+    return {(item.corner, item.point): item for item in sweep.run(SIZING, DESIGN)}
 
 
 POINTS = [(name, point) for name in sweep.CORNERS for point in ("1khz", "10khz")]
@@ -50,4 +50,4 @@ def test_missing_corner_is_refused(tmp_path):
     path.write_text(path.read_text().replace('limits = "signoff/biquad.limits.toml"',
                                              f'limits = "{ROOT / "signoff" / "biquad.limits.toml"}"'))
     with pytest.raises(sweep.SweepError, match="fs_cold"):
-        sweep.run(SIZING, path, ROOT / "signoff" / "biquad.limits.toml")
+        sweep.run(SIZING, path)
