@@ -29,11 +29,11 @@ class Crossing:
         return found
 
 
-def deck(cells, look, corner):
-    """The look bench at one corner with its own resistor and capacitor corners, which signoff ties."""
-    lines = [f"* look bench of lpf_biquad at {corner.name}",
-             *spice.header(corner.process, corner.temp, corner.res, corner.cap),
-             f".param vdd={corner.vdd:g}", cells, *look.split("\n")[1:]]
+def deck(cells, bench, corner):
+    """A bench of lpf_biquad at one corner with its own resistor and capacitor corners, which signoff ties."""
+    title, body = bench.split("\n", 1)
+    lines = [f"{title} at {corner.name}", *spice.header(corner.process, corner.temp, corner.res, corner.cap),
+             f".param vdd={corner.vdd:g}", cells, body]
     return "\n".join(lines)
 
 

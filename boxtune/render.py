@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import jinja2
@@ -71,6 +72,28 @@ def look_text(committed, sizing_path):
         **LOOK)
 
 
+# tune bench
+TUNE = {"per_decade": 100, "start_hz": "1", "stop_hz": "10meg", "gain_hz": "10", "floor_to_hz": "9meg",
+        "optran_step": "20u", "optran_stop": "5m", "steps": 8, "interior": 7, "hold": 5e-4, "hold_pct": 0.05}
+TUNE_TARGETS_HZ = (("1k", 1e3), ("10k", 10e3))
+
+# the pin-current sweep brackets both ends for a mirror ratio from 0.69 to 1.44; its first point is only a
+# lead-in, whose currents carry the transient's capacitor currents
+TUNE_SWEEP = {"start": -0.15, "stop": 1.1, "step": 0.05}
+
+
+def tune_text(committed, sizing_path):
+    filter_ = committed["filter"]
+    low, high = filter_["ibias_lo_na"] * 1e-9, filter_["ibias_hi_na"] * 1e-9
+    if not 0 < low < high:
+        raise sizing.DesignError(f"sizing {sizing_path} has no tuning range: {low:g} to {high:g} A")
+    targets = {f"ln_{tag}": f"{math.log(value):.8g}" for tag, value in TUNE_TARGETS_HZ}
+    return environment().get_template("tune.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
+        lo=f"{low:.6g}", span=f"{math.log(high / low):.8g}", ln_lo=f"{math.log(low):.8g}",
+        ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE)
+
+
 def benches(sizing_path, out_dir="build/benches"):
     data = sizing.load(sizing_path)
     filter_ = data["filter"]
@@ -85,4 +108,6 @@ def benches(sizing_path, out_dir="build/benches"):
         ac_hz=AC_HZ, source=SOURCE))
     look = out / "look.sp"
     look.write_text(look_text(data, sizing_path))
-    return [path, look]
+    tune = out / "tune.sp"
+    tune.write_text(tune_text(data, sizing_path))
+    return [path, look, tune]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table answers every finding of the plan's design review, the two cases of the second review and the faults found while the transconductor was built. Each row gives the failing case in short, its severity, what the design does about it, and the test or run that covers it. Where that test is not built yet, the row names the line of ``signoff/pending`` that stands for it. Figures name the run that made them. ``boxtune loops`` and ``boxtune sweep`` run on the schematic of the committed sizing, and ``signoff sim ... gm --schematic`` on the schematic as well; the sign-off run in CI repeats the gm bench on the extracted netlists.
+This table answers every finding of the plan's design review, the two cases of the second review, the findings of the third review on the drawn block and the faults found while the block was built. Each row gives the failing case in short, its severity, what the design does about it, and the test or run that covers it. Where that test is not built yet, the row names the line of ``signoff/pending`` that stands for it. Figures name the run that made them. ``boxtune loops`` and ``boxtune sweep`` run on the schematic of the committed sizing, and ``signoff sim ... gm --schematic`` on the schematic as well; the sign-off run in CI repeats the gm bench and runs the tune bench on the extracted netlists.
 
 Findings of the plan's review
 -----------------------------
@@ -34,17 +34,17 @@ Findings of the plan's review
      - The offset budget counted only the TIA inputs, and loads in weak inversion would fail the 10-sample linearity row most of the time.
      - serious
      - ``boxtune size`` budgets inputs, loads and folding mirrors and refuses a sigma above the design's ``tia_offset_sigma_mv``. The plan's aim of 0.6 mV is not reached (0.705 mV), because larger folding mirrors lower the fold pole that bounds the Miller crossover. The loads carry 1.25 ibias in moderate inversion at 1 kHz; strong inversion there would need a channel of about 300 um.
-     - ``tests/test_sizing.py`` (bound honoured 1 % either side). ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10`` prints ``vds0_error_lo_mv`` and ``vds0_error_hi_mv``. The 10-sample tuning row needs the tune bench: ``biquad:spec:tuning_linearity*``.
+     - ``tests/test_sizing.py`` (bound honoured 1 % either side). ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10`` prints ``vds0_error_lo_mv`` and ``vds0_error_hi_mv``. The tune bench runs the 10 samples in every sign-off run; three of them miss ``tuning_linearity``, from the differential error of finding 14 rather than the common-mode one (``biquad:spec:tuning_linearity``).
    * - 5
      - A tuning range of 18 covered only the tied sign-off corners and missed the skewed and untied crossings.
      - serious
      - ``boxtune size`` covers every crossing of the design file with 10 % margin at each end, including the eight ``sf``/``fs`` by ``hl``/``lh`` by temperature crossings. Supply current, gain and notch are judged in the 1 to 10 kHz band only.
-     - ``boxtune crossings`` runs the look bench at every corner and crossing on the extracted netlist (``doc/crossings.rst``): every one reaches 1 kHz at ibias,lo and 10 kHz at ibias,hi, the closest ``sf_cold_hl`` at 0.907 kHz and ``fs_hot_lh`` at 10.47 kHz. The tune deck at the crossings is not run yet: ``unbuilt:study:crossings``.
+     - The tune bench judges ``supply_current``, ``dc_gain`` and ``notch_depth`` at nine points from exactly 1 to exactly 10 kHz, and ``tuning_low`` and ``tuning_high`` at the ends of the range with the tuning current set at the pin; all hold at the three corners in the sign-off run (``doc/lpf_biquad.rst``). ``boxtune crossings`` runs the look bench at every corner and crossing on the extracted netlist (``doc/crossings.rst``): every one reaches 1 kHz at ibias,lo and 10 kHz at ibias,hi, the closest ``sf_cold_hl`` at 0.907 kHz and ``fs_hot_lh`` at 10.47 kHz. The tune deck at the crossings is not run yet: ``unbuilt:study:crossings``.
    * - 6
      - With fixed tuning points the judged band did not reach 1 and 10 kHz, so a 10.2 % law read 8.4 %, and the law was judged at ``tt`` only.
      - serious
-     - The plan's tune bench bisects to exactly 1 and 10 kHz and the row ``tuning_linearity_corners`` judges every corner.
-     - The tune bench and its linearity script are not built: ``biquad:spec:tuning_linearity*``.
+     - The tune bench finds the 1 and 10 kHz points by regula falsi in log fc against log ibias, to within 0.05 %, takes seven points between them, and the row ``tuning_linearity_corners`` judges every corner. Its post script prints 100 % when the band ends lie more than 0.2 % from 1 and 10 kHz.
+     - ``tests/test_post_tune.py``: the plan's case r(f) = 1 + 0.26 (1 kHz / f) gives 10.236 %, cases either side of 10 %, the extremes in any place, a band end 0.21 % off, and damaged logs. The sign-off run gives 4.52, 5.00 and 4.60 % at ``tt``, ``ss_cold`` and ``ff_hot``.
    * - 7
      - The settle bench took its final value from its own end, so a loop that never starts read as settled.
      - serious
@@ -86,6 +86,49 @@ Second review of the plan
 
 Both cases of the second review repeat findings 12 and 13 above. Case 1 (the lowest input at ``sf``, -40 C, 10 kHz) was already handled as in finding 12; ``boxtune sweep`` at ``sf_cold`` shows the V_DS0 loop holding over the whole swing. Case 2 (the combined crossings) held for the plan: the first look at the eight crossings missed 1 kHz at ``sf_cold_hl``, which the widened low-end margin fixed. ``tests/test_crossings.py`` keeps that crossing and ``fs_hot_lh`` as cases on the schematic, at 0.976 kHz at ibias,lo and 11.08 kHz at ibias,hi (run: ``pytest tests/test_crossings.py``), and the tune deck at the crossings is still open under ``unbuilt:study:crossings``.
 
+Third review: mismatch of the drawn block
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 14
+     - The difference of V_SD between M1 and M2 (about 3.6 mV rms over the mismatch samples) acts as an input offset of (V_ov - V_DS0) / V_DS0, about 13, times itself. At the 1 kHz point it moves ``n1`` and ``vout`` by over 100 mV, costs DC gain and breaks the tuning law.
+     - fatal
+     - Open. The repair of the offset is a piece of work of its own. Beside ``tuning_linearity``, the project's stretch rows ``dc_gain_samples`` and ``output_offset_samples`` hold the DC gain and the output offset at every band point in every sample, each bounded by a goal.
+     - The tune bench with the 10 samples at ``tt`` in every sign-off run: linearity up to 30.6 %, DC gain down to -4.23 dB and offsets from -136 to +68 mV, all at the low end of the band (``doc/lpf_biquad.rst``). They stand in ``signoff/pending`` as ``biquad:spec:tuning_linearity``, ``biquad:goals:spec.dc_gain_samples*`` and ``biquad:goals:spec.output_offset_samples*``.
+   * - 15
+     - At ``ff_hot``, 10 kHz, the bottom of the ``n1`` swing comes within 6 mV of the output sink's edge, and THD reaches 1.3 to 1.4 %.
+     - fatal
+     - Open, with finding 14: the input window must hold the swing of ``n1`` plus 3 sigma of Vos1 - Vos2 at every corner and crossing.
+     - The distortion bench is not built: ``biquad:spec:thd*``.
+   * - 16
+     - Halving W of the pair leaves about 0.65 of Gm, so only ``ff_hot`` catches the fault, and a wider range would let it escape.
+     - serious
+     - None in the design. The fault keeps ``spec:tuning_high``, and the range is never narrowed to catch it.
+     - ``[[fault]] halved_triode_w`` in every sign-off run, judged by the tune bench: fc at ibias,hi falls to 10.82, 12.29 and 9.67 kHz at ``tt``, ``ss_cold`` and ``ff_hot``, so the fault is caught at ``ff_hot`` by 0.33 kHz.
+   * - 17
+     - At the hot crossings with resistors low and capacitors high the 10 kHz point needs up to 126 nA, and the block then draws over 5 uA.
+     - serious
+     - Open: the copies of ibias or the ibias needed per kHz must come down.
+     - The tune bench gives 44 to 46 times ibias at the 10 kHz point at the three corners (4.08 uA at ``ff_hot``). The tune deck at the crossings is not run yet: ``unbuilt:study:crossings``.
+   * - 18
+     - A 20 ms start-up transient at every operating point would take the sign-off run past its time.
+     - serious
+     - ngspice starts every operating point afresh, so the transient cannot be run once a deck (see the last table). Each ``.ac`` of the tune bench takes its operating point from a 5 ms transient with 20 us steps, the DC figures of all nine band points come from one DC sweep, and the band search stops once within 0.05 %.
+     - One tune run at ``tt`` takes about 25 s of one core on the extracted block, with 16 ``.ac`` points. CPU times of ``.ci/run`` are in the closing notes.
+   * - 19
+     - With ``en`` low the tuning pin is pulled to vss while the bench's source still feeds it, so the off current would read the tuning current.
+     - minor
+     - Open: the bias cell must open the pin while disabled.
+     - The settle bench is not built: ``biquad:spec:enable_settling*``.
+
 Faults found while building
 ---------------------------
 
@@ -124,8 +167,24 @@ Faults found while building
    * - The output conductance of low-threshold conveyors (Early voltage about 3.5 V at any length) made go/Gm 5 to 8 %, a DC gain error near 0.6 dB.
      - serious
      - M3 to M6 are regular-threshold ``nfet_01v8``, and the PMOS output mirror is cascoded.
-     - The tune bench's ``dc_gain`` row is not built: ``biquad:spec:dc_gain*``.
+     - ``dc_gain`` in the tune bench: -0.364 to -0.155 dB over the band at the three corners.
    * - At ibias,lo the differential loop crosses over at 2.9 to 4.4 fc, below the plan's 10 fc, because the conveyor's gain into the pair's drain conductance is about V_DS0 / (n kT/q), below one there. The transconductance then carries a pole near the crossover, which lifts the cut-off at the bottom of the range.
      - open
-     - The sizing's low-end margin covers the lift. At the 1 kHz point of the band the ratio is about twice as large; the tune bench will show what is left in the tuning law.
+     - The sizing's low-end margin covers the lift. At the 1 kHz point of the band the ratio is about twice as large, and what is left in the tuning law is a rise of about 9 % in fc / ibias from 10 kHz down to 1 kHz, 4.5 to 5.0 % in ``tuning_linearity_corners``.
      - Listed miss in ``tests/test_loops.py`` with its figures.
+   * - ngspice starts every operating point from its initial junction voltages, never from the previous solution, and Newton does not converge there, so a transient for the first point cannot be switched off for the later ones.
+     - serious
+     - Every ``.ac`` of the tune bench takes its operating point from a 5 ms transient at full supply with 20 us steps, which gives fc, gain and offset within 0.3 % of a 20 ms one with 5 us steps at the three corners. Only a DC sweep carries a solution from point to point.
+     - The tune bench checks the state of its DC sweep against the 10 kHz point's own transient, within 1 mV of offset (``tests/test_post_tune.py``); in the sign-off run they agree within 3.4 uV.
+   * - The source currents of an operating point found by a transient carry capacitor currents of its last time step, and they change with the step size.
+     - serious
+     - The tune bench takes the pin current, the supply current and the offset from a DC sweep of the band points, and drops the sweep's first point, which comes from the transient.
+     - A check at ibias,lo on the extracted block, the look bench's transient of 20 ms with 5 us steps against a DC sweep: 174.8 against 165.9 nA at ``tt``, 168.1 against 150.1 nA at ``ss_cold`` and 182.9 against 179.8 nA at ``ff_hot``.
+   * - Plain secant steps from the ends of the range missed 0.2 % in two mismatch samples, because ``meas`` interpolates linearly between the ``.ac`` points and 1 and 10 kHz are points of a 50-a-decade sweep, and because the law of samples 8 and 10 bends sharply below 3 kHz.
+     - serious
+     - The search keeps the target bracketed (regula falsi with Illinois steps), stops once within 0.05 %, and the ``.ac`` runs at 100 points a decade, which puts the interpolation error near 0.007 %.
+     - The sign-off run: every corner and sample reaches both band ends within 0.05 %.
+   * - The look bench set the mirror's reference, not the pin, to the ends of the range, and the mirror put the pin 1.5 % below to 5 % above them.
+     - minor
+     - The tune bench finds the ends at the pin from a DC sweep of the reference.
+     - ``tests/test_benches.py`` (the sweep brackets both ends).

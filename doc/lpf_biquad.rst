@@ -128,4 +128,134 @@ The look bench loads ``vout`` with 0.5 pF, feeds ``ibias`` from a PMOS mirror wh
      - 42.4 / 14.1
      - 0.183 / 5.97
 
-Each cell gives ibias,lo / ibias,hi. Both ends reach 1 and 10 kHz at every corner; ``doc/crossings.rst`` gives the same bench at every crossing, untied. The supply current at ibias,hi is above the 5 uA of the specification, which judges it only from 1 to 10 kHz, where the tuning current is at most about 90 nA; the tune bench that measures it there is not built yet. The DC gain error is set by the output conductance of OTA1 and the common-mode sensitivity of its output current, and is largest at ``ff_hot``.
+Each cell gives ibias,lo / ibias,hi. Both ends reach 1 and 10 kHz at every corner; ``doc/crossings.rst`` gives the same bench at every crossing, untied. The ibias column is the pin current, which the look bench's mirror sets 1.5 % below to 5 % above the sizing's ends. The supply column comes from the transient's operating point, whose source currents still carry capacitor currents of its last time step, 2 to 12 % of the supply at ibias,lo in checks made for the tune bench (``doc/design_review.rst``). The tune bench below sets the ends at the pin and takes the supply current from a DC solution. The DC gain error is set by the output conductance of OTA1 and the common-mode sensitivity of its output current, and is largest at ``ff_hot``.
+
+Tuning
+------
+
+The tune bench gives the figures of the tuning rows: the cut-off at both ends of the datasheet's range, and from 1 to 10 kHz the linearity of the law, the DC gain at 10 Hz, the supply current, the output offset ``vout - vin`` and the depth of the stop-band notch. It loads ``vout`` with 0.5 pF and feeds ``ibias`` from a PMOS mirror, as the look bench does. The mirror's reference is ibias,lo exp(lx ln(ibias,hi / ibias,lo)), so one voltage source ``lx`` steers the tuning current in log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - method
+   * - ends of the range
+     - A DC sweep of ``lx`` from -0.15 to 1.1 maps the pin current, and ``meas`` finds where it equals ibias,lo and ibias,hi of the sizing, whatever the mirror's ratio. ``fc_lo_khz`` and ``fc_hi_khz`` are taken there.
+   * - 1 and 10 kHz points
+     - Regula falsi with Illinois steps in log fc against ``lx``, from the two ends of the range, at most 8 steps, stopping once within 0.05 %. A target that the range does not hold leaves its nearer end in its place.
+   * - band
+     - Seven more points evenly spaced in ``lx``, so nine in all.
+   * - each point
+     - ``.ac`` from 1 Hz to 10 MHz at 100 points a decade. fc is where the gain falls 3 dB below the gain at 10 Hz; the notch is the gain at 10 Hz less the lowest gain between fc and 9 MHz.
+   * - DC figures
+     - One DC sweep of ``lx`` over the nine points, each solution the start of the next, gives the pin current, the supply current and the offset.
+   * - linearity
+     - ``boxtune.post.tune`` prints 100 (r_max - r_min) / (r_max + r_min) of r = fc / ibias over the nine points, or 100 % when the band ends are not within 0.2 % of 1 and 10 kHz.
+
+ngspice starts every operating point from its initial junction voltages and never from the previous solution. Newton does not converge from there, and gmin and source stepping end at ``ss_cold`` in the state with every conveyor off, so each ``.ac`` takes its operating point from a 5 ms transient at full supply with steps of 20 us (ngspice's ``optran``). At the three corners a 20 ms transient with 5 us steps gives fc, gain and offset within 0.3 % of it and costs five times as much. Only the DC sweep carries a solution from point to point. To check that it stays in the state of the cut-offs, the deck takes the 10 kHz point once more from its own transient, and the post script fails the run when its offset lies more than 1 mV from the sweep's. In the sign-off run below they agree within 3.4 uV in every run.
+
+Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml``, signoff 1.6c, the commit that added the tune bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fc at ibias,lo / ibias,hi (kHz)
+     - ibias for 1 / 10 kHz (nA)
+     - linearity (%)
+     - DC gain (dB)
+     - supply current (uA)
+     - offset (mV)
+     - notch (dB)
+   * - tt
+     - 0.512 / 16.93
+     - 7.05 / 77.1
+     - 4.52
+     - -0.281 to -0.210
+     - 0.327 to 3.40
+     - 10.0 to 18.9
+     - 57.8 or more
+   * - ss_cold
+     - 0.637 / 19.07
+     - 5.65 / 62.5
+     - 5.00
+     - -0.212 to -0.155
+     - 0.245 to 2.60
+     - 5.3 to 10.1
+     - 59.5 or more
+   * - ff_hot
+     - 0.435 / 14.79
+     - 8.14 / 89.2
+     - 4.60
+     - -0.364 to -0.289
+     - 0.396 to 4.08
+     - 16.5 to 33.0
+     - 56.9 or more
+
+Every row of the specification that the bench serves holds at the three corners. The block draws 44 to 46 times its tuning current at the 10 kHz point. The law rises about 9 % from the 10 kHz point down to the 1 kHz point, where the differential loop's crossover lies closest to fc.
+
+With the ten mismatch samples of the sign-off at ``tt``, the differential V_DS0 offset of the design review's finding 14 shows up at the low end of the band, where it is largest against V_DS0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - linearity (%)
+     - ibias for 1 kHz (nA)
+     - DC gain (dB)
+     - offset (mV)
+   * - 1
+     - 2.18
+     - 7.31
+     - -0.289 to -0.229
+     - 21.9 to 31.9
+   * - 2
+     - 8.39
+     - 6.81
+     - -0.401 to -0.260
+     - 6.1 to 16.6
+   * - 3
+     - 0.90
+     - 7.82
+     - -0.439 to -0.228
+     - 17.1 to 67.9
+   * - 4
+     - 2.04
+     - 7.98
+     - -0.543 to -0.246
+     - 11.8 to 32.3
+   * - 5
+     - 3.23
+     - 7.98
+     - -0.405 to -0.240
+     - 8.4 to 41.5
+   * - 6
+     - 4.24
+     - 7.27
+     - -4.231 to -0.403
+     - -39.0 to -18.6
+   * - 7
+     - 17.19
+     - 5.47
+     - -0.222 to -0.183
+     - 21.8 to 26.1
+   * - 8
+     - 30.60
+     - 3.95
+     - -0.200 to 0.115
+     - -87.2 to 6.5
+   * - 9
+     - 8.13
+     - 6.43
+     - -0.222 to -0.202
+     - -16.8 to 13.4
+   * - 10
+     - 28.13
+     - 4.30
+     - -0.222 to 0.192
+     - -136.2 to -8.3
+
+Three samples miss ``tuning_linearity``, two miss the project's DC gain bound of 0.5 dB and four its offset bound of 40 mV, each at the low end of the band. In samples 8 and 10 the cut-off is no longer a smooth function of the current below about 3 kHz, which is why the band search may take up to 8 steps. The repair of the offset is its own piece of work; until then these rows stand in ``signoff/pending`` with their figures.
+
+The fault ``halved_triode_w`` halves W of M1 and M2 in a copy of the sizing and rebuilds the netlists and the layout. fc at ibias,hi then falls to 10.82 kHz at ``tt``, 12.29 kHz at ``ss_cold`` and 9.67 kHz at ``ff_hot``, so only ``ff_hot`` fails ``tuning_high``, by 0.33 kHz, as the design review expected.

@@ -24,7 +24,7 @@ def test_tuning_points_are_log_spaced_with_both_ends():
 def gm_deck(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     paths = {path.name: path for path in render.benches(SIZING, out)}
-    assert set(paths) == {"gm.sp", "look.sp"}
+    assert set(paths) == {"gm.sp", "look.sp", "tune.sp"}
     return paths["gm.sp"].read_text()
 
 
@@ -68,6 +68,57 @@ def test_gm_deck_is_a_plain_deck_with_a_transistor_source(gm_deck):
 def test_step_is_the_datasheet_size(gm_deck):
     pulses = re.findall(r"pulse\(0 (\S+)m|\[ 0 (\S+)m", gm_deck)
     assert {float(a or b) for a, b in pulses} == {render.STEP_MV}
+
+
+@pytest.fixture(scope="module")
+def tune_deck(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tune")
+    return {path.name: path for path in render.benches(SIZING, out)}["tune.sp"].read_text()
+
+
+def test_tune_deck_is_a_plain_deck_with_a_transistor_source(tune_deck):
+    lines = tune_deck.splitlines()
+    assert lines[0].startswith("* ") and lines[-1] == ".end"
+    assert re.search(r"^vdd vdd 0 \{vdd\}$", tune_deck, re.M)
+    assert re.search(r"^cload vout 0 0\.5p$", tune_deck, re.M)
+    assert re.search(r"^xmpo ibs ref vdd vdd sky130_fd_pr__pfet_01v8_lvt", tune_deck, re.M)
+    assert re.search(r"^vib ibs ibias 0$", tune_deck, re.M)
+    assert not re.search(r"^[ib]\w* \S+ ibias\b", tune_deck, re.M), "no ideal source may drive the tuning pin"
+    assert not re.search(r"\bm=", tune_deck)
+
+
+def test_tune_reference_spans_the_datasheet_range(tune_deck):
+    committed = sizing.load(SIZING)
+    low, high = committed["filter"]["ibias_lo_na"] * 1e-9, committed["filter"]["ibias_hi_na"] * 1e-9
+    scale, span = re.search(r"^biref ref 0 i = (\S+) \* exp\(v\(lx\) \* (\S+)\)$", tune_deck, re.M).groups()
+    assert float(scale) == pytest.approx(low, rel=1e-5)
+    assert float(scale) * math.exp(float(span)) == pytest.approx(high, rel=1e-6)
+
+    # the pin-current sweep brackets both ends, which the deck finds at the pin
+    start, stop, step = map(float, re.search(r"^dc vlx (\S+) (\S+) (\S+)$", tune_deck, re.M).groups())
+    assert start < 0 < 1 < stop and step > 0
+    ends = [float(value) for value in re.findall(r"^meas dc lx_(?:lo|hi) when lnib=(\S+) cross=1$", tune_deck, re.M)]
+    assert ends == pytest.approx([math.log(low), math.log(high)], rel=1e-7)
+
+
+def test_tune_searches_both_band_ends_with_a_fixed_count(tune_deck):
+    targets = sorted({float(value) for value in re.findall(r"^let g = \(\$lnfc_(?:lo|hi)\) - (\S+)$", tune_deck, re.M)})
+    assert targets == pytest.approx([math.log(1e3), math.log(1e4)], rel=1e-7)
+    assert tune_deck.count(f"repeat {render.TUNE['steps']}\n") == 2
+    assert re.search(rf"^repeat {render.TUNE['interior']}$", tune_deck, re.M)
+    assert re.search(rf"^repeat {render.TUNE['interior'] + 2}$", tune_deck, re.M)
+    assert "optran 0 0 0 20u 5m 0" in tune_deck
+
+    # the two range ends, one step of each search and one band point
+    assert tune_deck.count("ac dec 100 1 10meg\n") == 5
+    assert tune_deck.count("meas ac g10 find gain at=10\n") == 5
+
+
+def test_tune_deck_refuses_a_sizing_without_a_range():
+    committed = sizing.load(SIZING)
+    committed["filter"]["ibias_hi_na"] = committed["filter"]["ibias_lo_na"]
+    with pytest.raises(sizing.DesignError, match="no tuning range"):
+        render.tune_text(committed, "SIZING")
 
 
 def test_missing_or_garbled_sizing_is_refused(tmp_path):

@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import pytest
+
+from boxtune import crossings, relations, render, sizing, spice
+from boxtune.post import tune
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
+
+
+@pytest.fixture(scope="module")
+def log(tmp_path_factory):
+    """The tune deck on the schematic at the typical corner."""
+    committed = sizing.load(SIZING)
+    cells = "\n".join(render.cell_text(committed, SIZING, name) for name in render.CELLS)
+    corner = relations.Corner("tt", "tt", 1.40, 27)
+    text = crossings.deck(cells, render.tune_text(committed, SIZING), corner)
+    return spice.run(text, tmp_path_factory.mktemp("tune") / "tt")
+
+
+def test_band_reaches_both_ends_within_the_search_tolerance(log):
+    found = tune.read_band(log)
+    assert found["fc_khz"][0] == pytest.approx(1.0, rel=tune.BAND_TOLERANCE)
+    assert found["fc_khz"][-1] == pytest.approx(10.0, rel=tune.BAND_TOLERANCE)
+    assert found["fc_khz"] == sorted(found["fc_khz"]) and found["ibias_na"] == sorted(found["ibias_na"])
+
+
+def test_band_points_are_evenly_spaced_in_log_ibias(log):
+    # the points are even in the reference, and the mirror's ratio moves little over one step
+    ibias = tune.read_band(log)["ibias_na"]
+    steps = [later / earlier for earlier, later in zip(ibias, ibias[1:])]
+    assert max(steps) / min(steps) == pytest.approx(1.0, abs=0.01)
+
+
+def test_figures_of_every_band_point(log):
+    values = spice.printed(log, ["gain_db", "idd_ua", "notch_db", "offset_mv", "ibias_1khz_na", "ibias_na"])
+    assert all(len(values[name]) == tune.BAND_POINTS for name in ("gain_db", "idd_ua", "notch_db", "offset_mv"))
+    assert values["ibias_1khz_na"] == [values["ibias_na"][0]]
+    assert all(-0.5 < value < 0 for value in values["gain_db"])
+    assert values["idd_ua"] == sorted(values["idd_ua"])
+
+    # the supply draws some tens of times the tuning current, which it includes
+    ratios = [idd * 1e3 / ibias for idd, ibias in zip(values["idd_ua"], values["ibias_na"])]
+    assert all(20 < ratio < 60 for ratio in ratios)
+
+
+def test_the_law_and_the_state_check(log):
+    ((name, value),) = tune.figures(tune.read_band(log))
+    assert name == "linearity_pct" and 0 < value < 10

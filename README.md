@@ -27,3 +27,13 @@ Run the tests:
 | `boxtune sweep SIZING` | the sizing | DC sweep of the input common mode at the cold corners |
 
 The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy. `make all` runs the first five steps.
+
+## Benches
+
+`boxtune benches` renders the ngspice benches that `signoff/biquad.toml` runs on the extracted netlists. A post script of boxtune reads a bench's log where a figure needs more than the deck computes.
+
+| bench | cell | figures | post script |
+|---|---|---|---|
+| gm | gm_ota | Gm against the prediction, I_T, V_DS0 errors, V_SD overshoot after a step | `boxtune.post.gm` |
+| tune | lpf_biquad | fc at both ends of the range; fc, DC gain, supply current, offset and notch at nine points from 1 to 10 kHz | `boxtune.post.tune` (linearity of the law) |
+| look | lpf_biquad | fc, DC gain and offset at both ends of the range, for a quick look; no row uses it | none |
