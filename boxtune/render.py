@@ -74,7 +74,7 @@ def look_text(committed, sizing_path):
 
 # tune bench
 TUNE = {"per_decade": 100, "start_hz": "1", "stop_hz": "10meg", "gain_hz": "10", "floor_to_hz": "9meg",
-        "optran_step": "20u", "optran_stop": "5m", "steps": 8, "interior": 7, "hold": 5e-4, "hold_pct": 0.05}
+        "optran_step": "20u", "optran_stop": "5m", "steps": 8, "interior": 7, "hold": 5e-4}
 TUNE_TARGETS_HZ = (("1k", 1e3), ("10k", 10e3))
 
 # the pin-current sweep brackets both ends for a mirror ratio from 0.69 to 1.44; its first point is only a

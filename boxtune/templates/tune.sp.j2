@@ -118,7 +118,7 @@ let fc_hi_khz = fc / 1e3
 print fc_hi_khz
 {{ keep("hi") }}
 
-* the band ends by regula falsi in log fc against lx (Illinois steps) inside the range, stopped within {{ hold_pct }} %;
+* the band ends by regula falsi in log fc against lx (Illinois steps) inside the range, stopped within {{ "%g" | format(hold * 100) }} %;
 * when the range does not hold a target, its nearer end stands for it and the band is not reached
 {{ search("1k", ln_1k) }}
 {{ search("10k", ln_10k) }}
