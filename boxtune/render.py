@@ -82,16 +82,68 @@ TUNE_TARGETS_HZ = (("1k", 1e3), ("10k", 10e3))
 TUNE_SWEEP = {"start": -0.15, "stop": 1.1, "step": 0.05}
 
 
-def tune_text(committed, sizing_path):
+def _range(committed, sizing_path):
     filter_ = committed["filter"]
     low, high = filter_["ibias_lo_na"] * 1e-9, filter_["ibias_hi_na"] * 1e-9
     if not 0 < low < high:
         raise sizing.DesignError(f"sizing {sizing_path} has no tuning range: {low:g} to {high:g} A")
+    return low, high
+
+
+def _search_values(low, high):
+    """What the band search of search.j2 needs: the reference, its sweep and the targets."""
     targets = {f"ln_{tag}": f"{math.log(value):.8g}" for tag, value in TUNE_TARGETS_HZ}
+    return dict(lo=f"{low:.6g}", span=f"{math.log(high / low):.8g}", ln_lo=f"{math.log(low):.8g}",
+                ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE)
+
+
+def tune_text(committed, sizing_path):
+    filter_ = committed["filter"]
+    low, high = _range(committed, sizing_path)
     return environment().get_template("tune.sp.j2").render(
         sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
-        lo=f"{low:.6g}", span=f"{math.log(high / low):.8g}", ln_lo=f"{math.log(low):.8g}",
-        ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE)
+        **_search_values(low, high))
+
+
+# thd bench: the sine runs for a whole number of periods; the post script takes the last window, and the one
+# before it to see that the start transient has died. ngspice saves from the first step after the start, so the
+# saved span begins a quarter period early.
+THD = {"amplitude_v": 0.1, "fc_ratio": 0.2, "periods": 8, "window": 2, "steps_per_period": 500}
+
+
+def sines():
+    """Frequency, time step and saved span of the sine at each band end."""
+    found = []
+    for tag, fc in TUNE_TARGETS_HZ:
+        hz = THD["fc_ratio"] * fc
+        period = 1.0 / hz
+        found.append({"tag": tag, "fc_khz": f"{fc / 1e3:g}", "hz": f"{hz:g}", "periods": THD["periods"],
+                      "window": THD["window"], "step": f"{period / THD['steps_per_period']:.6g}",
+                      "stop": f"{THD['periods'] * period:.6g}",
+                      "start": f"{(THD['periods'] - 2 * THD['window'] - 0.25) * period:.6g}"})
+    return found
+
+
+def thd_text(committed, sizing_path):
+    filter_ = committed["filter"]
+    low, high = _range(committed, sizing_path)
+    return environment().get_template("thd.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
+        amplitude=f"{THD['amplitude_v']:g}", sines=sines(), **_search_values(low, high))
+
+
+# noise bench: output noise integrated from 10 Hz to 10 fc
+NOISE = {"start_hz": 10, "fc_ratio": 10, "per_decade": 20}
+
+
+def noise_text(committed, sizing_path):
+    filter_ = committed["filter"]
+    low, high = _range(committed, sizing_path)
+    bands = [{"tag": tag, "fc_khz": f"{fc / 1e3:g}", "start": f"{NOISE['start_hz']:g}",
+              "stop": f"{NOISE['fc_ratio'] * fc:g}"} for tag, fc in TUNE_TARGETS_HZ]
+    return environment().get_template("noise.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE, bands=bands,
+        noise_per_decade=NOISE["per_decade"], **_search_values(low, high))
 
 
 def benches(sizing_path, out_dir="build/benches"):
@@ -108,6 +160,8 @@ def benches(sizing_path, out_dir="build/benches"):
         ac_hz=AC_HZ, source=SOURCE))
     look = out / "look.sp"
     look.write_text(look_text(data, sizing_path))
-    tune = out / "tune.sp"
-    tune.write_text(tune_text(data, sizing_path))
-    return [path, look, tune]
+    written = [path, look]
+    for name, text in (("tune", tune_text), ("thd", thd_text), ("noise", noise_text)):
+        written.append(out / f"{name}.sp")
+        written[-1].write_text(text(data, sizing_path))
+    return written

@@ -19,7 +19,7 @@ Findings of the plan's review
      - The 198 mV common-mode swing at 0.2 fc does not fit the input window at ``ss_cold`` with a planned 0.35 V common mode, and a TIA with diode loads stops above about 0.26 V.
      - fatal
      - The TIA input stage is folded onto PMOS current-source loads. Every bound of the window (tail, TIA loads, TIA inputs, I_T cascode, output sink) is a relation of ``boxtune size``, which sets the common mode at the centre of the window over all corners and crossings and refuses a window narrower than the swing.
-     - ``tests/test_sizing.py`` (window by hand at ``ss_cold``, a 400 mV swing refused with its corner). ``boxtune sweep`` sweeps the input over the common mode plus and minus 100 mV at ``ss_cold``, ``sf_cold``, ``fs_cold``, ``sf_cold_lh`` and ``fs_hot_lh`` (``tests/test_sweep.py``): V_DS0 moves by at most 0.41 % and the smallest V_SD of the tail is 105 mV, at ``sf_cold_lh``, 10 kHz. The distortion bench is not built: ``biquad:spec:thd*``.
+     - ``tests/test_sizing.py`` (window by hand at ``ss_cold``, a 400 mV swing refused with its corner). ``boxtune sweep`` sweeps the input over the common mode plus and minus 100 mV at ``ss_cold``, ``sf_cold``, ``fs_cold``, ``sf_cold_lh`` and ``fs_hot_lh`` (``tests/test_sweep.py``): V_DS0 moves by at most 0.41 % and the smallest V_SD of the tail is 105 mV, at ``sf_cold_lh``, 10 kHz. The thd bench at ``ss_cold`` gives 0.984 % at 1 kHz and 0.233 % at 10 kHz on the extracted block (``doc/lpf_biquad.rst``).
    * - 2
      - The common-mode V_DS0 loop integrates twice and had about 20 degrees of margin at ``ss_cold``, ibias,hi, and no bench stepped the transconductor at the ends of the range.
      - serious
@@ -69,7 +69,7 @@ Findings of the plan's review
      - The output noise was budgeted at 100 uVrms, while the pair alone gives about 200 uVrms.
      - minor
      - None. The stretch limit of 150 uVrms stays and is expected to be missed, and no current is spent on it.
-     - The noise bench is not built. The stretch row gates nothing.
+     - The noise bench at the three corners: 603 uVrms at ``tt`` with fc at 1 kHz, 1.7 times the budget of about 350 uVrms that the plan now gives. ``tests/test_noise_deck.py`` integrates each device's noise on the schematic and finds the TIA dominant (614 uVrms of 662), with the conveyors and output mirror (224) above the pair (103). The stretch row gates nothing.
    * - 12
      - The lowest input left out the TIA's NMOS inputs, which set it when the pfet is fast and the nfet slow.
      - serious
@@ -107,7 +107,7 @@ Third review: mismatch of the drawn block
      - At ``ff_hot``, 10 kHz, the bottom of the ``n1`` swing comes within 6 mV of the output sink's edge, and THD reaches 1.3 to 1.4 %.
      - fatal
      - Open, with finding 14: the input window must hold the swing of ``n1`` plus 3 sigma of Vos1 - Vos2 at every corner and crossing.
-     - The distortion bench is not built: ``biquad:spec:thd*``.
+     - The thd bench in every sign-off run: 1.389 % at ``ff_hot``, 10 kHz, with ``n1`` down to 116.6 mV, so ``thd`` stands in ``signoff/pending``. In the 10 samples at ``tt`` THD reaches 35.4 % at the 1 kHz point (``biquad:goals:spec.thd_samples*``).
    * - 16
      - Halving W of the pair leaves about 0.65 of Gm, so only ``ff_hot`` catches the fault, and a wider range would let it escape.
      - serious

@@ -259,3 +259,143 @@ With the ten mismatch samples of the sign-off at ``tt``, the differential V_DS0 
 Three samples miss ``tuning_linearity``, two miss the project's DC gain bound of 0.5 dB and four its offset bound of 40 mV, each at the low end of the band. In samples 8 and 10 the cut-off is no longer a smooth function of the current below about 3 kHz, which is why the band search may take up to 8 steps. The repair of the offset is its own piece of work; until then these rows stand in ``signoff/pending`` with their figures.
 
 The fault ``halved_triode_w`` halves W of M1 and M2 in a copy of the sizing and rebuilds the netlists and the layout. fc at ibias,hi then falls to 10.82 kHz at ``tt``, 12.29 kHz at ``ss_cold`` and 9.67 kHz at ``ff_hot``, so only ``ff_hot`` fails ``tuning_high``, by 0.33 kHz, as the design review expected.
+
+Distortion
+----------
+
+The thd bench finds the 1 and 10 kHz points with the tune bench's search, which the same template code renders, and drives ``vin`` with a 200 mV peak-to-peak sine about the input common mode at 0.2 fc, 200 Hz and 2 kHz. The sine runs for 8 periods with a maximum time step of a 500th of the period. ``boxtune.post.thd`` takes the last two periods of ``vout``, resamples them onto the deck's own even grid and sums harmonics 2 to 10 from numpy's FFT. It also takes the two periods before them, and fails the run when the harmonics moved by more than a hundredth of the figure (at least 0.005 % of the fundamental), which would mean that the start transient has not died. On a synthetic record with 1 % of third and 0.5 % of second harmonic it gives 1.11803 %, and 1.118 % within 0.01 % when the time steps are uneven (``tests/test_post_thd.py``). A step of a 2000th of the period moved the THD by less than 0.001 % at ``ff_hot``. The deck also runs ngspice's ``fourier`` over the last period, and the post script fails the run when the two methods differ by more than 10 %; in the sign-off run below they agree within 0.002 % of the fundamental at every point. Beside each figure the bench prints the lowest points of ``vout`` and ``n1`` over the window.
+
+Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml``, signoff 1.6c, the commit that added the thd bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - THD at 1 kHz (%)
+     - lowest vout / n1 (mV)
+     - THD at 10 kHz (%)
+     - lowest vout / n1 (mV)
+   * - tt
+     - 0.520
+     - 137.1 / 113.9
+     - 0.688
+     - 128.9 / 114.7
+   * - ss_cold
+     - 0.984
+     - 126.6 / 112.8
+     - 0.233
+     - 122.4 / 113.8
+   * - ff_hot
+     - 0.438
+     - 153.1 / 115.7
+     - 1.389
+     - 138.1 / 116.6
+
+``ff_hot`` at 10 kHz misses the 1 % row, as the design review's finding 15 expected: the bottom of the ``n1`` swing comes within a few millivolts of the output sink's edge, and the second harmonic (1.27 %) dominates. ``ss_cold`` at 1 kHz meets it by 0.016 %.
+
+In the ten mismatch samples at ``tt`` the offset of finding 14 moves ``n1`` and ``vout`` towards the edges of the window, and the project's row ``thd_samples`` is missed at the 1 kHz point in six samples and at the 10 kHz point in five:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - THD at 1 kHz (%)
+     - lowest vout / n1 (mV)
+     - THD at 10 kHz (%)
+     - lowest vout / n1 (mV)
+   * - 1
+     - 0.530
+     - 149.8 / 130.5
+     - 0.804
+     - 141.5 / 108.3
+   * - 2
+     - 0.856
+     - 128.4 / 79.3
+     - 1.413
+     - 136.6 / 91.8
+   * - 3
+     - 0.674
+     - 188.6 / 170.8
+     - 0.632
+     - 136.1 / 117.9
+   * - 4
+     - 2.639
+     - 160.4 / 63.2
+     - 1.093
+     - 132.3 / 100.7
+   * - 5
+     - 0.819
+     - 163.1 / 80.8
+     - 1.147
+     - 129.0 / 97.8
+   * - 6
+     - 22.61
+     - 143.3 / 25.4
+     - 4.827
+     - 114.5 / 61.8
+   * - 7
+     - 1.175
+     - 145.9 / 193.0
+     - 0.500
+     - 140.0 / 122.8
+   * - 8
+     - 7.118
+     - 58.6 / 327.8
+     - 0.641
+     - 124.7 / 119.1
+   * - 9
+     - 1.275
+     - 102.9 / 72.6
+     - 0.697
+     - 131.1 / 112.3
+   * - 10
+     - 35.43
+     - 17.2 / 59.2
+     - 1.266
+     - 112.5 / 97.0
+
+Noise
+-----
+
+The noise bench finds the 1 and 10 kHz points with the same search and runs ``.noise`` at ``vout`` against ``vin`` from 10 Hz to 10 fc, 20 points a decade, printing the integrated output noise ``out_uvrms``. The row ``output_noise`` is a stretch row, and no supply current is spent on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fc at 1 kHz (uVrms)
+     - fc at 10 kHz (uVrms)
+   * - tt
+     - 603
+     - 198
+   * - ss_cold
+     - 380
+     - 147
+   * - ff_hot
+     - 903
+     - 250
+
+Figures on the extracted netlists, from the same sign-off run. Only ``ss_cold`` at 10 kHz meets the stretch limit of 150 uVrms.
+
+The plan budgets about 350 uVrms at the 1 kHz point, from the triode pair and from the TIA, whose differential noise reaches the output multiplied by (V_ov - V_DS0) / V_DS0, about 13. The bench gives 603 uVrms at ``tt``, 1.7 times the budget. The noise of each device of the schematic at ``tt``, integrated over the same band and added in quadrature over each group (``tests/test_noise_deck.py``), shows which term dominates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - output noise, both transconductors (uVrms)
+   * - TIA
+     - inputs, loads, cascodes, folding mirrors, tail and load bias
+     - 614
+   * - conveyors and output
+     - M3 to M8, M7K, M8K
+     - 224
+   * - triode pair
+     - M1, M2
+     - 103
+   * - other transistors
+     - bias cell, tail, I_T copy, switches
+     - 8
+
+The schematic gives 662 uVrms in all, and the R_T resistors add about 11 uVrms. The TIA dominates, as the plan's budget has it, but the pair contributes about half of what the budget gave it, and the conveyors and the output mirror, which the budget left out, contribute twice as much as the pair. Thermal noise makes up most of the total and flicker noise the rest.

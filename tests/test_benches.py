@@ -24,7 +24,7 @@ def test_tuning_points_are_log_spaced_with_both_ends():
 def gm_deck(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     paths = {path.name: path for path in render.benches(SIZING, out)}
-    assert set(paths) == {"gm.sp", "look.sp", "tune.sp"}
+    assert set(paths) == {"gm.sp", "look.sp", "tune.sp", "thd.sp", "noise.sp"}
     return paths["gm.sp"].read_text()
 
 
@@ -112,6 +112,43 @@ def test_tune_searches_both_band_ends_with_a_fixed_count(tune_deck):
     # the two range ends, one step of each search and one band point
     assert tune_deck.count("ac dec 100 1 10meg\n") == 5
     assert tune_deck.count("meas ac g10 find gain at=10\n") == 5
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    out = tmp_path_factory.mktemp("decks")
+    return {path.name: path.read_text() for path in render.benches(SIZING, out)}
+
+
+@pytest.mark.parametrize("name", ["thd.sp", "noise.sp"])
+def test_thd_and_noise_find_the_band_ends_as_the_tune_bench_does(decks, name):
+    deck = decks[name]
+    assert deck.splitlines()[0].startswith("* ") and deck.splitlines()[-1] == ".end"
+    assert re.search(r"^xmpo ibs ref vdd vdd sky130_fd_pr__pfet_01v8_lvt", deck, re.M)
+    assert not re.search(r"^[ib]\w* \S+ ibias\b", deck, re.M), "no ideal source may drive the tuning pin"
+
+    # one piece of code renders the search of every bench
+    search = decks["tune.sp"][decks["tune.sp"].index("optran"):decks["tune.sp"].index("* band points")]
+    assert search.strip() in deck
+
+
+def test_thd_sine_runs_whole_periods_at_a_fifth_of_each_band_end(decks):
+    deck = decks["thd.sp"]
+    sines = re.findall(r"^alter @vin\[sin\] = \[ (\S+) (\S+) (\S+) 0 0 0 \]$", deck, re.M)
+    committed = sizing.load(SIZING)
+    assert [tuple(map(float, sine)) for sine in sines] == [(committed["filter"]["vcm"], 0.1, 200.0),
+                                                            (committed["filter"]["vcm"], 0.1, 2000.0)]
+    for (step, stop, start, limit), hz in zip(re.findall(r"^tran (\S+) (\S+) (\S+) (\S+)$", deck, re.M), (200, 2000)):
+        assert float(stop) * hz == pytest.approx(render.THD["periods"])
+        assert float(step) == float(limit) and float(step) * hz == pytest.approx(1 / render.THD["steps_per_period"])
+        assert float(stop) - float(start) > 2 * render.THD["window"] / hz
+    assert deck.count("wrdata thd_") == 2 and deck.count("fourier ") == 2
+
+
+def test_noise_runs_from_10_hz_to_ten_times_each_band_end(decks):
+    found = re.findall(r"^noise v\(vout\) vin dec (\d+) (\S+) (\S+)$", decks["noise.sp"], re.M)
+    assert [(float(start), float(stop)) for _, start, stop in found] == [(10.0, 1e4), (10.0, 1e5)]
+    assert decks["noise.sp"].count("print out_uvrms") == 2
 
 
 def test_tune_deck_refuses_a_sizing_without_a_range():

@@ -36,4 +36,6 @@ The kit table and the sizing are generated files, committed beside their generat
 |---|---|---|---|
 | gm | gm_ota | Gm against the prediction, I_T, V_DS0 errors, V_SD overshoot after a step | `boxtune.post.gm` |
 | tune | lpf_biquad | fc at both ends of the range; fc, DC gain, supply current, offset and notch at nine points from 1 to 10 kHz | `boxtune.post.tune` (linearity of the law) |
+| thd | lpf_biquad | THD of a 200 mV peak-to-peak sine at 0.2 fc with fc at 1 and at 10 kHz, lowest points of vout and n1 | `boxtune.post.thd` (FFT, checked against ngspice's fourier) |
+| noise | lpf_biquad | output noise from 10 Hz to 10 fc with fc at 1 and at 10 kHz | none |
 | look | lpf_biquad | fc, DC gain and offset at both ends of the range, for a quick look; no row uses it | none |
