@@ -82,27 +82,21 @@ TUNE_TARGETS_HZ = (("1k", 1e3), ("10k", 10e3))
 TUNE_SWEEP = {"start": -0.15, "stop": 1.1, "step": 0.05}
 
 
-def _range(committed, sizing_path):
+def _band_bench(name, committed, sizing_path, **values):
+    """A bench of lpf_biquad that finds the 1 and 10 kHz points with the search of search.j2."""
     filter_ = committed["filter"]
     low, high = filter_["ibias_lo_na"] * 1e-9, filter_["ibias_hi_na"] * 1e-9
     if not 0 < low < high:
         raise sizing.DesignError(f"sizing {sizing_path} has no tuning range: {low:g} to {high:g} A")
-    return low, high
-
-
-def _search_values(low, high):
-    """What the band search of search.j2 needs: the reference, its sweep and the targets."""
     targets = {f"ln_{tag}": f"{math.log(value):.8g}" for tag, value in TUNE_TARGETS_HZ}
-    return dict(lo=f"{low:.6g}", span=f"{math.log(high / low):.8g}", ln_lo=f"{math.log(low):.8g}",
-                ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE)
+    return environment().get_template(f"{name}.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
+        lo=f"{low:.6g}", span=f"{math.log(high / low):.8g}", ln_lo=f"{math.log(low):.8g}",
+        ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE, **values)
 
 
 def tune_text(committed, sizing_path):
-    filter_ = committed["filter"]
-    low, high = _range(committed, sizing_path)
-    return environment().get_template("tune.sp.j2").render(
-        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
-        **_search_values(low, high))
+    return _band_bench("tune", committed, sizing_path)
 
 
 # thd bench: the sine runs for a whole number of periods; the post script takes the last window, and the one
@@ -125,11 +119,7 @@ def sines():
 
 
 def thd_text(committed, sizing_path):
-    filter_ = committed["filter"]
-    low, high = _range(committed, sizing_path)
-    return environment().get_template("thd.sp.j2").render(
-        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE,
-        amplitude=f"{THD['amplitude_v']:g}", sines=sines(), **_search_values(low, high))
+    return _band_bench("thd", committed, sizing_path, amplitude=f"{THD['amplitude_v']:g}", sines=sines())
 
 
 # noise bench: output noise integrated from 10 Hz to 10 fc
@@ -137,13 +127,9 @@ NOISE = {"start_hz": 10, "fc_ratio": 10, "per_decade": 20}
 
 
 def noise_text(committed, sizing_path):
-    filter_ = committed["filter"]
-    low, high = _range(committed, sizing_path)
     bands = [{"tag": tag, "fc_khz": f"{fc / 1e3:g}", "start": f"{NOISE['start_hz']:g}",
               "stop": f"{NOISE['fc_ratio'] * fc:g}"} for tag, fc in TUNE_TARGETS_HZ]
-    return environment().get_template("noise.sp.j2").render(
-        sizing_path=sizing_path, vcm=filter_["vcm"], load_pf=filter_["vout_load_pf"], source=SOURCE, bands=bands,
-        noise_per_decade=NOISE["per_decade"], **_search_values(low, high))
+    return _band_bench("noise", committed, sizing_path, bands=bands, noise_per_decade=NOISE["per_decade"])
 
 
 def benches(sizing_path, out_dir="build/benches"):
