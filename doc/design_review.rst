@@ -122,7 +122,7 @@ Third review: mismatch of the drawn block
      - A 20 ms start-up transient at every operating point would take the sign-off run past its time.
      - serious
      - ngspice starts every operating point afresh, so the transient cannot be run once a deck (see the last table). Each ``.ac`` of the tune bench takes its operating point from a 5 ms transient with 20 us steps, the DC figures of all nine band points come from one DC sweep, and the band search stops once within 0.05 %.
-     - One tune run at ``tt`` takes about 25 s of one core on the extracted block, with 16 ``.ac`` points. CPU times of ``.ci/run`` are in the closing notes.
+     - One tune run at ``tt`` takes 21.5 s of one core on the extracted block, with 16 ``.ac`` points, and one thd run about 25 s. CPU times of ``.ci/run`` are in the closing notes.
    * - 19
      - With ``en`` low the tuning pin is pulled to vss while the bench's source still feeds it, so the off current would read the tuning current.
      - minor

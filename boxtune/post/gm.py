@@ -1,10 +1,10 @@
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .. import kit, render, sizing, spice
+from . import PostError, run
 
 DESIGN = "designs/wurx_lpf.toml"
 SIZING = "designs/wurx_lpf.sizing.toml"
@@ -16,10 +16,6 @@ STEP_AT = render.STEP_AT_US * 1e-6
 STEP_RISE = {end: value * 1e-6 for end, value in render.STEP_RISE_US.items()}
 SETTLED_FRACTION = 0.05
 SMALLEST_EXCURSION = 1e-6
-
-
-class PostError(RuntimeError):
-    pass
 
 
 def read_points(text):
@@ -89,28 +85,18 @@ def figures(points, predicted, rt_ohm, steps):
     return lines
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def run_figures(folder, text):
     name = os.environ.get("SIGNOFF_CORNER")
     if not name:
         raise PostError("SIGNOFF_CORNER is not set")
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PostError(f"{log} is missing")
-    points = read_points(log.read_text())
+    points = read_points(text)
     corner = sizing.corner_of(LIMITS, name)
     table = kit.Table.load(TABLE)
     rt_ohm, predicted = sizing.predicted_points(DESIGN, SIZING, table, corner,
                                                 [point["ibias_na"] * 1e-9 for point in points])
     steps = {tag: read_step(folder / f"step_{tag}.txt") for tag in STEP_ENDS}
-    for key, value in figures(points, predicted, rt_ohm, steps):
-        print(f"{key} = {value:.6g}")
-    return 0
+    return figures(points, predicted, rt_ohm, steps)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (PostError, sizing.DesignError, kit.KitError, spice.SpiceError) as error:
-        print(f"boxtune post gm: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("gm", run_figures, (sizing.DesignError, kit.KitError, spice.SpiceError)))

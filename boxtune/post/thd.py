@@ -1,11 +1,10 @@
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .. import render, spice
+from . import PostError, run
 
 HARMONICS = 10
 
@@ -21,10 +20,6 @@ SETTLED_SHARE = 0.01
 SETTLED_PCT = 0.005
 
 _FOURIER = re.compile(r"^\s*No\. Harmonics:\s*\d+,\s*THD:\s*(\S+)\s*%", re.M)
-
-
-class PostError(RuntimeError):
-    pass
 
 
 def harmonics(time, value, hz, periods):
@@ -94,7 +89,7 @@ def figures(folder, log_text):
     lines = []
     for sine, second in zip(sines, fourier):
         hz, window = float(sine["hz"]), sine["window"]
-        time, vout, n1 = read_record(Path(folder) / f"thd_{sine['tag']}.txt")
+        time, vout, n1 = read_record(folder / f"thd_{sine['tag']}.txt")
         value = thd_pct(time, vout, hz, window)
         drift = settled(time, vout, hz, window)
         if drift > drift_allowed(value):
@@ -109,19 +104,5 @@ def figures(folder, log_text):
     return lines
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PostError(f"{log} is missing")
-    for name, value in figures(folder, log.read_text()):
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except PostError as error:
-        print(f"boxtune post thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("thd", figures))

@@ -1,8 +1,7 @@
-import os
 import sys
-from pathlib import Path
 
 from .. import render, spice
+from . import PostError, run
 
 BAND_POINTS = render.TUNE["interior"] + 2
 BAND_KHZ = tuple(value / 1e3 for _, value in render.TUNE_TARGETS_HZ)
@@ -15,10 +14,6 @@ UNREACHED_PCT = 100.0
 
 # the operating point at the 10 kHz end, from its own transient, against the DC sweep's
 STATE_TOLERANCE_MV = 1.0
-
-
-class PostError(RuntimeError):
-    pass
 
 
 def read_band(text):
@@ -63,18 +58,5 @@ def figures(found):
     return [("linearity_pct", linearity_pct(fc, ibias))]
 
 
-def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    if not log.is_file():
-        raise PostError(f"{log} is missing")
-    for name, value in figures(read_band(log.read_text())):
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except PostError as error:
-        print(f"boxtune post tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("tune", lambda folder, text: figures(read_band(text))))
