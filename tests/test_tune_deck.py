@@ -48,3 +48,17 @@ def test_figures_of_every_band_point(log):
 def test_the_law_and_the_state_check(log):
     ((name, value),) = tune.figures(tune.read_band(log))
     assert name == "linearity_pct" and 0 < value < 10
+
+
+def test_a_target_outside_the_range_leaves_the_nearer_end_and_fails_the_law(tmp_path):
+    # a range cut at 40 nA holds the 1 kHz point but not the 10 kHz one
+    committed = sizing.load(SIZING)
+    committed["filter"]["ibias_hi_na"] = 40.0
+    cells = "\n".join(render.cell_text(committed, SIZING, name) for name in render.CELLS)
+    corner = relations.Corner("tt", "tt", 1.40, 27)
+    text = spice.run(crossings.deck(cells, render.tune_text(committed, SIZING), corner), tmp_path / "tt")
+    found = tune.read_band(text)
+    (fc_hi,) = spice.printed(text, ["fc_hi_khz"])["fc_hi_khz"]
+    assert fc_hi < 10 and found["fc_khz"][-1] == pytest.approx(fc_hi, rel=1e-5)
+    assert found["fc_khz"][0] == pytest.approx(1.0, rel=tune.BAND_TOLERANCE)
+    assert tune.figures(found) == [("linearity_pct", tune.UNREACHED_PCT)]
