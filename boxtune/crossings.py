@@ -55,7 +55,7 @@ def run(sizing_path, design_path="designs/wurx_lpf.toml", jobs=2, names=None, ne
         if ".subckt lpf_biquad " not in cells:
             raise CrossingError(f"{path} holds no subcircuit lpf_biquad")
     else:
-        cells = "\n".join(render.cell_text(committed, sizing_path, name) for name in render.CELLS)
+        cells = render.lpf_biquad(committed, sizing_path)
     look = render.look_text(committed, sizing_path)
 
     def one(corner):

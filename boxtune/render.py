@@ -34,6 +34,11 @@ def cell_text(committed, sizing_path, name, probe=False):
                                                                    probe=probe)
 
 
+def lpf_biquad(committed, sizing_path):
+    """The block with every cell it instantiates, for boxtune's own decks on the schematic."""
+    return "\n".join(cell_text(committed, sizing_path, name) for name in CELLS)
+
+
 def gm_ota(committed, sizing_path, probe=False):
     """The transconductor with the bias cell that feeds it, for boxtune's own decks."""
     return "\n".join([cell_text(committed, sizing_path, "lpf_bias"),

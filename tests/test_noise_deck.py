@@ -25,7 +25,7 @@ GROUPS = {
 def contributions(tmp_path_factory):
     """The noise bench on the schematic at tt, with every device's integrated output noise at the 1 kHz point."""
     committed = sizing.load(SIZING)
-    cells = "\n".join(render.cell_text(committed, SIZING, name) for name in render.CELLS)
+    cells = render.lpf_biquad(committed, SIZING)
     text = render.noise_text(committed, SIZING)
     first = re.search(r"^noise v\(vout\) vin dec \d+ \S+ \S+$", text, re.M)[0]
     text = text.replace(first, f"{first} 1\nwrite contributions.raw all", 1)

@@ -13,7 +13,7 @@ SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
 def log(tmp_path_factory):
     """The tune deck on the schematic at the typical corner."""
     committed = sizing.load(SIZING)
-    cells = "\n".join(render.cell_text(committed, SIZING, name) for name in render.CELLS)
+    cells = render.lpf_biquad(committed, SIZING)
     corner = relations.Corner("tt", "tt", 1.40, 27)
     text = crossings.deck(cells, render.tune_text(committed, SIZING), corner)
     return spice.run(text, tmp_path_factory.mktemp("tune") / "tt")
@@ -54,7 +54,7 @@ def test_a_target_outside_the_range_leaves_the_nearer_end_and_fails_the_law(tmp_
     # a range cut at 40 nA holds the 1 kHz point but not the 10 kHz one
     committed = sizing.load(SIZING)
     committed["filter"]["ibias_hi_na"] = 40.0
-    cells = "\n".join(render.cell_text(committed, SIZING, name) for name in render.CELLS)
+    cells = render.lpf_biquad(committed, SIZING)
     corner = relations.Corner("tt", "tt", 1.40, 27)
     text = spice.run(crossings.deck(cells, render.tune_text(committed, SIZING), corner), tmp_path / "tt")
     found = tune.read_band(text)

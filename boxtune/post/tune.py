@@ -6,7 +6,7 @@ from . import PostError, run
 BAND_POINTS = render.TUNE["interior"] + 2
 BAND_KHZ = tuple(value / 1e3 for _, value in render.TUNE_TARGETS_HZ)
 
-# the deck holds the search once it is within 0.02 %, and the plan allows 0.2 %
+# the deck stops the search once within 0.05 %, and the plan allows 0.2 %
 BAND_TOLERANCE = 2e-3
 
 # printed in place of the law when the band was not reached, so that the row fails
