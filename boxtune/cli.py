@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import crossings, kit, loops, relations, render, sizing, spice, sweep
+from . import crossings, kit, loops, offset, relations, render, sizing, spice, sweep
 
 
 def _kit(args):
@@ -13,6 +13,10 @@ def _size(args):
     out, result = sizing.run(args.design, args.kit, args.out)
     print(f"boxtune size: wrote {out}: tuning range {result['ibias_lo'] * 1e9:.2f} to {result['ibias_hi'] * 1e9:.1f} nA, "
           f"input common mode {result['vcm']:.3f} V")
+    misses = result["window_misses"]
+    if misses:
+        print(f"boxtune size: window budget NOT MET at {len(misses)} corner points, out of reach after "
+              f"{len(result['window_out_of_reach'])} recorded attempts; first: {misses[0]}", file=sys.stderr)
     return 0
 
 
@@ -67,6 +71,16 @@ def _crossings(args):
     return 0
 
 
+def _offset(args):
+    corner, groups, runs = offset.run(args.sizing, args.limits, args.out)
+    out = Path(args.out) / "report.md"
+    out.write_text(offset.report(args.sizing, corner, groups, runs))
+    for item in runs:
+        print(f"boxtune offset: {offset.summary(item)}")
+    print(f"boxtune offset: wrote {out}")
+    return 0
+
+
 def _layout(args):
     from . import layout
     layout.run(args.sizing, args.out)
@@ -77,7 +91,7 @@ def _layout(args):
 def _errors():
     from . import layout
     return (kit.KitError, sizing.DesignError, relations.ClosureError, spice.SpiceError, loops.LoopError,
-            sweep.SweepError, layout.LayoutError, crossings.CrossingError)
+            sweep.SweepError, layout.LayoutError, crossings.CrossingError, offset.OffsetError)
 
 
 def main(argv=None):
@@ -117,6 +131,11 @@ def main(argv=None):
     step.add_argument("--only", nargs="*")
     step.add_argument("--netlist", help="an extracted netlist of lpf_biquad, from signoff extract")
     step.add_argument("-o", "--out")
+    step = commands.add_parser("offset", help="threshold mismatch of gm_ota, one gate source at a time")
+    step.add_argument("sizing")
+    step.add_argument("--limits", default="signoff/biquad.limits.toml")
+    step.add_argument("-o", "--out", default="build/offset")
+    step.set_defaults(run=_offset)
     step = commands.add_parser("layout", help="write the Magic Tcl and run Magic")
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/layout")

@@ -722,6 +722,11 @@ class Table:
     def gm_id_sat(self, device, process, temp, l, density, w=None):
         return self._saturation("gm_id_sat", device, process, temp, l, density, w)
 
+    def gm_id_weak(self, device, process, temp, l, w=None):
+        """gm/I_D in saturation at the lowest density that the table holds, the plateau of weak inversion."""
+        entry = self._entry(device, process, temp, l, w)
+        return float(entry["gm_id_sat"][0])
+
     def _res(self, res_corner, process):
         if (process, res_corner) not in self.res:
             raise KitError(f"the kit table holds no resistor corner {res_corner!r} at process {process!r}")

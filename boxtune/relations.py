@@ -201,11 +201,11 @@ def differential_range(point):
 
 
 
-def fold_pole(table, corner, core, fold, ibias):
+def fold_pole(table, corner, core, fold, ibias, device=NFET):
     """Pole of the fold mirror MDA/MNA: gm of the diode over both gates."""
     current = (core.tia_load_ratio - core.tia_tail_ratio / 4.0) * ibias
-    gm = current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, current / fold.squares,
-                                   width(table, NFET, fold))
+    gm = current * table.gm_id_sat(device, corner.process, corner.temp, fold.l, current / fold.squares,
+                                   width(table, device, fold))
     return gm / (2.0 * math.pi * 2.0 * WEAK_GATE_FRACTION * COX_F_UM2 * fold.area)
 
 
@@ -215,13 +215,13 @@ def tia_input_gm(table, corner, core, ibias):
                                      current / core.tia_input.squares, width(table, NFET, core.tia_input))
 
 
-def miller_capacitance(table, corner, core, fold, ibias, ratio):
+def miller_capacitance(table, corner, core, fold, ibias, ratio, device=NFET):
     """C_c that puts the Miller crossover gm_in / C_c a factor ratio below the fold-mirror pole.
 
     Above V_DS0 = n kT/q the conveyor gain g_m3 / g_ds of the pair exceeds one and the differential loop
     crosses over at gm_in / C_c. The only pole of the loop that scales with ibias below that is the fold
     mirror's, which carries I_b - I_a, so its ratio to the crossover is the same over the tuning range."""
-    pole = fold_pole(table, corner, core, fold, ibias)
+    pole = fold_pole(table, corner, core, fold, ibias, device)
     return ratio * tia_input_gm(table, corner, core, ibias) / (2.0 * math.pi * pole)
 
 

@@ -56,6 +56,9 @@ STEP_RISE_US = {"lo": 2, "hi": 0.05}
 AC_HZ = 10
 SOURCE = {"w": 2, "l": 20}
 
+# every corner takes the offset at the typical corner's 1 kHz current, as it runs the same tuning points
+OFFSET_CORNER = "tt"
+
 
 def tuning_points(low, high, count):
     """count currents spaced evenly in log from low to high, both ends included."""
@@ -63,6 +66,17 @@ def tuning_points(low, high, count):
         raise ValueError(f"tuning points need 0 < {low:g} < {high:g} and at least two of them")
     ratio = (high / low) ** (1.0 / (count - 1))
     return [low * ratio ** index for index in range(count)]
+
+
+def offset_point(committed, sizing_path):
+    """The typical corner's 1 kHz tuning current, where the gm bench takes the offset."""
+    try:
+        current = float(committed["corner"][OFFSET_CORNER]["ibias_1khz_na"]) * 1e-9
+    except (KeyError, TypeError, ValueError):
+        current = 0.0
+    if not current > 0:
+        raise sizing.DesignError(f"sizing {sizing_path} has no 1 kHz current at corner {OFFSET_CORNER}")
+    return f"{current:.6g}"
 
 
 # look bench
@@ -148,7 +162,7 @@ def benches(sizing_path, out_dir="build/benches"):
     path.write_text(environment().get_template("gm.sp.j2").render(
         sizing_path=sizing_path, vcm=filter_["vcm"], points=points, step_mv=STEP_MV, step_at_us=STEP_AT_US,
         steps=[(end, current, STEP_STOP_US[end], STEP_RISE_US[end]) for end, current in (("lo", points[0]), ("hi", points[-1]))],
-        ac_hz=AC_HZ, source=SOURCE))
+        ac_hz=AC_HZ, source=SOURCE, offset_point=offset_point(data, sizing_path)))
     look = out / "look.sp"
     look.write_text(look_text(data, sizing_path))
     written = [path, look]

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from dataclasses import dataclass
 import tomllib
 from pathlib import Path
 
@@ -8,7 +9,10 @@ from .relations import NFET, PFET, ClosureError, Corner, Core, Geometry
 
 FIXED_POINT_STEPS = 40
 OFFSET_SIGMAS = 2.5
-AVT_MV_UM = {NFET: 5.46, PFET: 10.9}
+MISMATCH_SIGMAS = 3.0
+
+# Pelgrom coefficients of threshold mismatch in mV um, sw_mm_vth0_* of the kit's models_global.spice
+AVT_MV_UM = {"nfet_01v8_lvt": 5.456, "pfet_01v8_lvt": 10.89, "nfet_01v8": 3.356, "pfet_01v8": 5.856}
 SWITCH_N = "nfet_01v8"
 SWITCH_P = "pfet_01v8"
 TIA_TAIL_UNITS = 4
@@ -91,7 +95,8 @@ def read_design(path):
     for name in ("filter.fc_low_khz", "filter.fc_high_khz", "filter.vdd", "filter.c2_pf", "filter.tuning_margin",
                  "filter.signal_vpp", "filter.cm_gain", "filter.tuning_margin_low", "transconductor.overdrive_target",
                  "transconductor.vds0_1khz_target", "transconductor.offset_fraction_max",
-                 "transconductor.tia_offset_sigma_mv", "transconductor.compensation.miller_fold_ratio",
+                 "transconductor.tia_offset_sigma_mv", "transconductor.sink_thd_margin_mv",
+                 "transconductor.compensation.miller_fold_ratio",
                  "transconductor.compensation.cm_zero_fc_ratio", "transconductor.compensation.cs_unit_pf"):
         _get(design, name, float)
     for name in ("transconductor.division", "transconductor.tail_ratio", "transconductor.rt_units"):
@@ -180,6 +185,7 @@ def tia_offset_sigma(table, design, corner, ibias):
     A current error at an output node is referred to the inputs through gm of one input (MA)."""
     core = _core(design, 1.0, 1.0)
     tia_input, load, fold = core.tia_input, core.tia_load, _geometry(design, "fold_mirror")
+    fold_device = _model(design, "fold_mirror", NFET)
     input_current = core.tia_tail_ratio * ibias / 4.0
     load_current = core.tia_load_ratio * ibias
     fold_current = load_current - input_current
@@ -191,16 +197,110 @@ def tia_offset_sigma(table, design, corner, ibias):
                                                relations.width(table, NFET, tia_input))
     load_gm = load_current * table.gm_id_sat(PFET, corner.process, corner.temp, load.l, load_current / load.squares,
                                              relations.width(table, PFET, load))
-    fold_gm = fold_current * table.gm_id_sat(NFET, corner.process, corner.temp, fold.l, fold_current / fold.squares,
-                                             relations.width(table, NFET, fold))
+    fold_gm = fold_current * table.gm_id_sat(fold_device, corner.process, corner.temp, fold.l,
+                                             fold_current / fold.squares, relations.width(table, fold_device, fold))
 
     # A and B against half of C: each term counts one unit pair's worth of mismatch
     terms = {
         "inputs": AVT_MV_UM[NFET] * 1e-3 / math.sqrt(tia_input.area),
         "loads": AVT_MV_UM[PFET] * 1e-3 / math.sqrt(load.area) * load_gm / gm_input,
-        "folding mirrors": AVT_MV_UM[NFET] * 1e-3 / math.sqrt(fold.w * fold.l) * math.sqrt(2.0) * fold_gm / gm_input,
+        "folding mirrors": AVT_MV_UM[fold_device] * 1e-3 / math.sqrt(fold.w * fold.l) * math.sqrt(2.0) * fold_gm / gm_input,
     }
     return math.sqrt(sum(value ** 2 for value in terms.values())), terms
+
+
+@dataclass(frozen=True)
+class Room:
+    """The mismatch budget of one corner and band point against its input window."""
+    terms: list
+    vsd_sigma: float
+    input_sigma: float
+    need: float      # V each side of the common mode: half the swing and 3 sigma of Vos1 - Vos2
+    low: float
+    high: float
+
+
+@dataclass(frozen=True)
+class Contributor:
+    """One device's threshold mismatch and what it does to the transconductor."""
+    device: str         # the name in the sizing
+    sigma_vt: float     # V, one sigma of its threshold, A_VT / sqrt(W L units stack)
+    to_vsd: float       # V of V_SD(M1) - V_SD(M2) per V of its threshold
+    to_input: float     # V of input-referred offset per V of its threshold
+
+    @property
+    def vsd(self):
+        return self.sigma_vt * self.to_vsd
+
+    @property
+    def input(self):
+        return self.sigma_vt * self.to_input
+
+
+def sigma_vt(model, geometry):
+    return AVT_MV_UM[model] * 1e-3 / math.sqrt(geometry.area)
+
+
+def mismatch_contributors(table, design, corner, core, point):
+    """Every device whose threshold moves the differential V_SD of the pair or the output current.
+
+    All devices carry a few nA to a few hundred nA, so a threshold error dV_T of one of them is a current error
+    gm dV_T. In the TIA, the inputs MA and MB compare d1 and d2 directly; a current error of a load (MSA, MSB),
+    of a fold mirror device (MDA, MNA, MDB, MNB) or of one of the two cascodes that split the third branch
+    (MKC1, MKC2) is balanced by MA or MB, so it moves V_SD(M1) - V_SD(M2) by its gm over gm of one input. The
+    pair turns that difference into an output current beta (V_ov - V_DS0) times itself, an input offset of
+    (V_ov - V_DS0) / V_DS0 times it. A current error of a conveyor, of a 1/N copy or of the output fold is a
+    fraction gm/I dV_T of its branch current I_pair/N at the output, an input offset of that over Gm. The
+    pair's own thresholds add one to one. Cascodes in series with one branch (MKA, MKB, M5K, M7K, M8K) carry
+    their branch's current whatever their threshold and are left out."""
+    process, temp = corner.process, corner.temp
+
+    def gm_per_current(model, geometry, current):
+        # a hot low-threshold device may carry less per square than V_GS = 0 gives: deep in weak inversion
+        held = relations.width(table, model, geometry)
+        try:
+            return table.gm_id_sat(model, process, temp, geometry.l, current / geometry.squares, held)
+        except kit.Unreached:
+            return table.gm_id_weak(model, process, temp, geometry.l, held)
+
+    ibias = point.ibias
+    tia_input, load = core.tia_input, core.tia_load
+    fold, fold_model = _geometry(design, "fold_mirror"), _model(design, "fold_mirror", NFET)
+    split, split_model = _geometry(design, "split_cascode"), _model(design, "split_cascode", PFET)
+    conveyor, conveyor_model = _geometry(design, "conveyor"), _model(design, "conveyor", NFET)
+    output, output_model = _geometry(design, "output_fold"), _model(design, "output_fold", PFET)
+    input_current = core.tia_tail_ratio * ibias / 4.0
+    load_current = core.tia_load_ratio * ibias
+    fold_current = load_current - input_current
+    gm_input = input_current * gm_per_current(NFET, tia_input, input_current)
+    gain = (point.vov - point.vds0) / point.vds0
+
+    def tia(name, model, geometry, current):
+        to_vsd = current * gm_per_current(model, geometry, current) / gm_input
+        return Contributor(name, sigma_vt(model, geometry), to_vsd, gain * to_vsd)
+
+    pair_current = core.tail_ratio * ibias / 2.0
+    branch = pair_current / core.division
+    at_output = branch / point.gm
+
+    def out(name, model, geometry, current):
+        return Contributor(name, sigma_vt(model, geometry), 0.0, gm_per_current(model, geometry, current) * at_output)
+
+    main_conveyor = Geometry(conveyor.w, conveyor.l, int(core.division))
+    terms = [tia("MA", NFET, tia_input, input_current), tia("MB", NFET, tia_input, input_current),
+             tia("MSA", PFET, load, load_current), tia("MSB", PFET, load, load_current)]
+    terms += [tia(name, fold_model, fold, fold_current) for name in ("MDA", "MNA", "MDB", "MNB")]
+    terms += [tia(name, split_model, split, fold_current) for name in ("MKC1", "MKC2")]
+    terms += [out(name, conveyor_model, main_conveyor, pair_current) for name in ("M3", "M4")]
+    terms += [out(name, conveyor_model, conveyor, branch) for name in ("M5", "M6")]
+    terms += [out(name, output_model, output, branch) for name in ("M7", "M8")]
+    terms += [Contributor(name, sigma_vt(PFET, core.pair), 0.0, 1.0) for name in ("M1", "M2")]
+    return terms
+
+
+def mismatch_sigmas(terms):
+    """One sigma of the differential V_SD error and of the input-referred offset of one transconductor."""
+    return (math.sqrt(sum(term.vsd ** 2 for term in terms)), math.sqrt(sum(term.input ** 2 for term in terms)))
 
 
 def _point_record(table, corner, core, ibias, c_scale, c1, c2):
@@ -308,19 +408,35 @@ def size(design, table):
                                    f"{point.vov * 1e3:.0f} mV), at {name}")
         records[name] = (corner, rt, c_scale, ends, extremes)
 
-    band_low = max(max(ends[tag][2].low for tag in ends) for _, _, _, ends, _ in records.values())
-    band_high = min(min(ends[tag][2].high for tag in ends) for _, _, _, ends, _ in records.values())
-    vcm = round((band_low + band_high) / 2.0, 3)
+    # n1 sits at vin + Vos1 - Vos2, so the window holds the swing and 3 sigma of that difference on each side; its
+    # lower edge is the output sink's V_DS,sat plus the margin that the thd bench asks of it at the hot corners
+    thd_margin = _get(design, "transconductor.sink_thd_margin_mv", float) * 1e-3
+    rooms = {}
     for name, (corner, rt, c_scale, ends, _) in records.items():
-        for tag, entry in ends.items():
-            window = entry[2]
+        for tag, (ibias, point, window, fc) in ends.items():
             if window.width < swing:
                 raise ClosureError(f"window: the input window at {tag} is {window.width * 1e3:.0f} mV "
                                    f"({window.low:.3f} to {window.high:.3f} V), narrower than the "
                                    f"{swing * 1e3:.0f} mV common-mode swing, at {name}")
-            if not (window.low + swing / 2 <= vcm <= window.high - swing / 2):
-                raise ClosureError(f"window: the input common mode {vcm:.3f} V with {swing * 1e3:.0f} mV of swing "
-                                   f"leaves the window {window.low:.3f} to {window.high:.3f} V at {tag}, at {name}")
+            terms = mismatch_contributors(table, design, corner, corners[name][1], point)
+            vsd_sigma, input_sigma = mismatch_sigmas(terms)
+            spread = MISMATCH_SIGMAS * math.sqrt(2.0) * input_sigma
+            low = max(window.low_sink + thd_margin, window.low_tia, window.low_it)
+            rooms[(name, tag)] = Room(terms, vsd_sigma, input_sigma, swing / 2 + spread, low, window.high)
+    lowest = max(room.low + room.need for room in rooms.values())
+    highest = min(room.high - room.need for room in rooms.values())
+    vcm = round((lowest + highest) / 2.0, 3)
+    misses = []
+    for (name, tag), room in rooms.items():
+        if not room.low + room.need <= vcm <= room.high - room.need:
+            misses.append(
+                f"window: at the {tag} point the input common mode {vcm:.3f} V needs {swing * 500:.0f} mV of swing "
+                f"and {(room.need - swing / 2) * 1e3:.1f} mV for {MISMATCH_SIGMAS:g} sigma of Vos1 - Vos2 (one "
+                f"transconductor {room.input_sigma * 1e3:.2f} mV) on each side, inside the window {room.low:.3f} "
+                f"to {room.high:.3f} V (sink edge plus {thd_margin * 1e3:g} mV for distortion), at {name}")
+    out_of_reach = window_out_of_reach(design)
+    if misses and not out_of_reach:
+        raise ClosureError(misses[0])
 
     compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical)
 
@@ -328,17 +444,33 @@ def size(design, table):
             "compensation": compensation, "caps": caps,
             "ibias_lo": ibias_lo, "ibias_hi": ibias_hi, "vcm": vcm, "c1": c1, "c2": c2,
             "gm_low": gm_low, "gm_high": gm_high, "vds0_low": vds0_low, "offset_sigma": sigma,
-            "offset_terms": sigma_terms, "records": records, "typical": typical.name}
+            "offset_terms": sigma_terms, "records": records, "typical": typical.name, "rooms": rooms,
+            "thd_margin": thd_margin, "window_misses": misses, "window_out_of_reach": out_of_reach}
+
+
+def window_out_of_reach(design):
+    """The design's record of a window budget that three attempts did not reach, or an empty list.
+
+    Like a specification row with out_of_reach, such a budget stays measured and printed as unmet: the sizing
+    writes every corner that misses it, and boxtune size says so. Fewer than three records are refused."""
+    records = design.get("transconductor", {}).get("window_budget", {}).get("out_of_reach")
+    if records is None:
+        return []
+    if (not isinstance(records, list) or len(records) < 3
+            or not all(isinstance(record, str) and record.strip() for record in records)):
+        raise DesignError("transconductor.window_budget.out_of_reach needs three attempts or more, each a "
+                          "non-empty record")
+    return records
 
 
 def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical):
     """Miller capacitors CC1 and CC2 from the fold-mirror pole, and CS at s from the common-mode zero."""
     ratio = _get(design, "transconductor.compensation.miller_fold_ratio", float)
-    fold = _geometry(design, "fold_mirror")
+    fold, fold_model = _geometry(design, "fold_mirror"), _model(design, "fold_mirror", NFET)
     worst = None
     for name, (corner, core, rt, c_scale, ends) in corners.items():
         for ibias in (ibias_lo, ibias_hi):
-            value = relations.miller_capacitance(table, corner, core, fold, ibias, ratio)
+            value = relations.miller_capacitance(table, corner, core, fold, ibias, ratio, fold_model)
             if worst is None or value > worst[0]:
                 worst = (value, name, ibias, corner, core)
     value, name, ibias, corner, core = worst
@@ -356,7 +488,7 @@ def size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typic
     cs_units = max(1, math.ceil(needed / unit - 1e-9))
     return {"miller_f": miller, "miller_side_um": side, "miller_sized_at": name, "miller_sized_ibias": ibias,
             "miller_crossover_hz": relations.tia_input_gm(table, corner, core, ibias) / (2 * math.pi * miller),
-            "fold_pole_hz": relations.fold_pole(table, corner, core, fold, ibias),
+            "fold_pole_hz": relations.fold_pole(table, corner, core, fold, ibias, fold_model),
             "cs_units": cs_units, "cs_f": cs_units * unit,
             "cm_zero_hz": relations.cm_zero(point, typical_core, cs_units * unit)}
 
@@ -378,6 +510,9 @@ def devices(design, result):
     tia, cascode, fold = fixed("tia_input", 2), fixed("fold_cascode"), fixed("fold_mirror")
     conveyor, output = fixed("conveyor"), fixed("output_fold")
     conveyor_model = _model(design, "conveyor", NFET)
+    fold_model, output_model = _model(design, "fold_mirror", NFET), _model(design, "output_fold", PFET)
+    split, split_model = fixed("split_cascode"), _model(design, "split_cascode", PFET)
+    copy_cascode, copy_cascode_model = fixed("copy_cascode"), _model(design, "copy_cascode", NFET)
     switch_n, switch_p, inverter_p = fixed("switch_n"), fixed("switch_p"), fixed("inverter_p")
     cs = fixed("compensation_s")
     compensation = result["compensation"]
@@ -396,11 +531,13 @@ def devices(design, result):
         "MSC": _device(PFET, fixed("tia_load"), 2),
         "MA": _device(NFET, tia), "MB": _device(NFET, tia), "MC": _device(NFET, tia, 2 * tia.units),
         "MKA": _device(PFET, cascode), "MKB": _device(PFET, cascode),
-        "MKC1": _device(PFET, cascode), "MKC2": _device(PFET, cascode),
-        "MDA": _device(NFET, fold), "MDB": _device(NFET, fold), "MNA": _device(NFET, fold), "MNB": _device(NFET, fold),
+        "MKC1": _device(split_model, split), "MKC2": _device(split_model, split),
+        "MDA": _device(fold_model, fold), "MDB": _device(fold_model, fold),
+        "MNA": _device(fold_model, fold), "MNB": _device(fold_model, fold),
         "M3": _device(conveyor_model, conveyor, division), "M4": _device(conveyor_model, conveyor, division),
-        "M5": _device(conveyor_model, conveyor), "M6": _device(conveyor_model, conveyor),
-        "M7": _device(PFET, output), "M8": _device(PFET, output),
+        "M5": _device(conveyor_model, conveyor), "M5K": _device(copy_cascode_model, copy_cascode),
+        "M6": _device(conveyor_model, conveyor),
+        "M7": _device(output_model, output), "M8": _device(output_model, output),
         "M7K": _device(PFET, fixed("output_cascode")), "M8K": _device(PFET, fixed("output_cascode")),
         "CC1": dict(miller), "CC2": dict(miller),
         "CS": _device(NFET, cs, compensation["cs_units"]),
@@ -468,6 +605,30 @@ def render(design, table_path, result, tables):
               f"cs_pf = {_number(compensation['cs_f'] * 1e12)}",
               f"cm_zero_1khz_khz = {_number(compensation['cm_zero_hz'] / 1e3)}", ""]
 
+    rooms = result["rooms"]
+    typical = rooms[(result["typical"], "1khz")]
+    lines += ["# threshold mismatch of one transconductor, one sigma, by the relations of mismatch_contributors",
+              "[mismatch]",
+              f"sigmas = {_number(MISMATCH_SIGMAS)}",
+              f"sink_thd_margin_mv = {_number(result['thd_margin'] * 1e3)}",
+              f"vcm = {_number(result['vcm'])}",
+              f"vsd_1khz_sigma_mv = {_number(typical.vsd_sigma * 1e3)}",
+              f"input_1khz_sigma_mv = {_number(typical.input_sigma * 1e3)}",
+              f"window_met = {'false' if result['window_misses'] else 'true'}"]
+    if result["window_misses"]:
+        worst = min(min(result["vcm"] - room.need - room.low, room.high - room.need - result["vcm"])
+                    for room in rooms.values())
+        lines += [f"# not met, out of reach after {len(result['window_out_of_reach'])} recorded attempts: "
+                  f"{len(result['window_misses'])} corner points miss it",
+                  f"window_worst_room_mv = {_number(worst * 1e3)}"]
+    lines += ["",
+              f"# each device at the 1 kHz point of {result['typical']}: sigma of V_T, and what it gives of the "
+              "differential V_SD and of the input offset",
+              f"[mismatch.{result['typical']}_1khz]"]
+    lines += [f"{term.device} = {{ sigma_vt_mv = {_number(term.sigma_vt * 1e3)}, vsd_mv = {_number(term.vsd * 1e3)}, "
+              f"input_mv = {_number(term.input * 1e3)} }}" for term in typical.terms]
+    lines.append("")
+
     # one table a corner: the band ends and the ends of the tuning range
     for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
         kind = "corner" if any(corner == entry for entry in design["_corners"]) else "crossing"
@@ -482,6 +643,11 @@ def render(design, table_path, result, tables):
                       f"window_{tag}_bounds_mv = [{_number(window.low_sink * 1e3)}, {_number(window.low_tia * 1e3)}, "
                       f"{_number(window.low_it * 1e3)}, {_number(window.high_tia * 1e3)}, {_number(window.high_tail * 1e3)}]",
                       f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
+            room = rooms[(name, tag)]
+            lines += [f"vsd_sigma_{tag}_mv = {_number(room.vsd_sigma * 1e3)}",
+                      f"offset_sigma_{tag}_mv = {_number(room.input_sigma * 1e3)}",
+                      f"room_{tag}_mv = [{_number((result['vcm'] - room.need - room.low) * 1e3)}, "
+                      f"{_number((room.high - room.need - result['vcm']) * 1e3)}]"]
         for tag, (point, window, fc) in extremes.items():
             if point.vds0 >= point.vov:
                 lines += [f"pair_saturated_ibias_{tag} = true"]

@@ -33,8 +33,8 @@ Findings of the plan's review
    * - 4
      - The offset budget counted only the TIA inputs, and loads in weak inversion would fail the 10-sample linearity row most of the time.
      - serious
-     - ``boxtune size`` budgets inputs, loads and folding mirrors and refuses a sigma above the design's ``tia_offset_sigma_mv``. The plan's aim of 0.6 mV is not reached (0.705 mV), because larger folding mirrors lower the fold pole that bounds the Miller crossover. The loads carry 1.25 ibias in moderate inversion at 1 kHz; strong inversion there would need a channel of about 300 um.
-     - ``tests/test_sizing.py`` (bound honoured 1 % either side). ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10`` prints ``vds0_error_lo_mv`` and ``vds0_error_hi_mv``. The tune bench runs the 10 samples in every sign-off run; three of them miss ``tuning_linearity``, from the differential error of finding 14 rather than the common-mode one (``biquad:spec:tuning_linearity``).
+     - ``boxtune size`` budgets inputs, loads and folding mirrors and refuses a sigma above the design's ``tia_offset_sigma_mv``. With regular-Vt folding mirrors since the offset work the budget is 0.601 mV, at the plan's aim of 0.6 mV (0.705 mV before). The loads carry 1.25 ibias in moderate inversion at 1 kHz; strong inversion there would need a channel of about 300 um.
+     - ``tests/test_sizing.py`` (bound honoured 1 % either side). ``signoff sim signoff/biquad.toml gm --corner tt --schematic --samples 10`` prints ``vds0_error_lo_mv`` and ``vds0_error_hi_mv``. The tune bench runs the 10 samples in every sign-off run; since the work on finding 14 all ten meet ``tuning_linearity`` (2.27 to 8.66 % on the extracted block).
    * - 5
      - A tuning range of 18 covered only the tied sign-off corners and missed the skewed and untied crossings.
      - serious
@@ -69,7 +69,7 @@ Findings of the plan's review
      - The output noise was budgeted at 100 uVrms, while the pair alone gives about 200 uVrms.
      - minor
      - None. The stretch limit of 150 uVrms stays and is expected to be missed, and no current is spent on it.
-     - The noise bench at the three corners: 603 uVrms at ``tt`` with fc at 1 kHz, 1.7 times the budget of about 350 uVrms that the plan now gives. ``tests/test_noise_deck.py`` integrates each device's noise on the schematic and finds the TIA dominant (614 uVrms of 662), with the conveyors and output mirror (224) above the pair (103). The stretch row gates nothing.
+     - The noise bench at the three corners: 566 uVrms at ``tt`` with fc at 1 kHz in the sign-off run of the offset work (603 before), 1.6 times the budget of about 350 uVrms that the plan now gives. ``tests/test_noise_deck.py`` integrates each device's noise on the schematic and finds the TIA dominant (614 uVrms of 662), with the conveyors and output mirror (224) above the pair (103). The stretch row gates nothing.
    * - 12
      - The lowest input left out the TIA's NMOS inputs, which set it when the pfet is fast and the nfet slow.
      - serious
@@ -101,13 +101,13 @@ Third review: mismatch of the drawn block
    * - 14
      - The difference of V_SD between M1 and M2 (about 3.6 mV rms over the mismatch samples) acts as an input offset of (V_ov - V_DS0) / V_DS0, about 13, times itself. At the 1 kHz point it moves ``n1`` and ``vout`` by over 100 mV, costs DC gain and breaks the tuning law.
      - fatal
-     - Open. The repair of the offset is a piece of work of its own. Beside ``tuning_linearity``, the project's stretch rows ``dc_gain_samples`` and ``output_offset_samples`` hold the DC gain and the output offset at every band point in every sample, each bounded by a goal.
-     - The tune bench with the 10 samples at ``tt`` in every sign-off run: linearity up to 30.6 %, DC gain down to -4.23 dB and offsets from -136 to +68 mV, all at the low end of the band (``doc/lpf_biquad.rst``). They stand in ``signoff/pending`` as ``biquad:spec:tuning_linearity``, ``biquad:goals:spec.dc_gain_samples*`` and ``biquad:goals:spec.output_offset_samples*``.
+     - The gm bench prints V_SD(M1) - V_SD(M2) at both ends of the range and the input offset at the 1 kHz point; ``boxtune offset`` finds the contributors, and ``boxtune size`` models them and checks the window against 3 sigma (gm_ota, section Offset and window). The split cascodes grew from W 1 L 1 to W 6 L 8, the output fold from W 1 L 4 to W 6 L 4 x2, the folding mirrors became regular-Vt, and M5K holds M5's drain at the output's level. One sigma of input offset fell from 66 to 18 mV at ``tt``, 1 kHz (sensitivity run), and the systematic offset from 18.7 to 1.4 mV. The window budget itself stays out of reach after four recorded attempts (worst room -66.6 mV), and the cell grew to 13,784 um2, over its 12,000 um2 goal.
+     - The tune bench with the 10 samples at ``tt`` in every sign-off run, extracted block: linearity 2.27 to 8.66 % (before up to 30.6 %), DC gain -0.389 dB at worst (before -4.23 dB), offsets -28.3 to +35.9 mV (before -136 to +68 mV). ``tuning_linearity``, ``dc_gain_samples`` and ``output_offset_samples`` have left ``signoff/pending``; ``biquad:goals:gm_ota.area_um2`` stands there for the area.
    * - 15
      - At ``ff_hot``, 10 kHz, the bottom of the ``n1`` swing comes within 6 mV of the output sink's edge, and THD reaches 1.3 to 1.4 %.
      - fatal
-     - Open, with finding 14: the input window must hold the swing of ``n1`` plus 3 sigma of Vos1 - Vos2 at every corner and crossing.
-     - The thd bench in every sign-off run: 1.389 % at ``ff_hot``, 10 kHz, with ``n1`` down to 116.6 mV, so ``thd`` stands in ``signoff/pending``. In the 10 samples at ``tt`` THD reaches 35.4 % at the 1 kHz point (``biquad:goals:spec.thd_samples*``).
+     - The window's lower edge is the sink's edge plus 23 mV, from the thd bench at ``ff_hot`` (1 % THD lies 22.5 mV above the edge), and the input common mode rose from 0.214 to 0.242 V, the centre of the room. The 1 kHz point distorted through the Miller capacitors, which the common-mode swing of the pair's drains charges through the TIA; C_c fell from 1.69 to 1.22 pF with conveyors of W 3 L 4 (gm_ota, section Offset and window).
+     - The thd bench in every sign-off run, extracted block: 0.731 % at worst (``ss_cold``, 1 kHz), 0.646 % at ``ff_hot``, 10 kHz, with ``n1`` down to 142.3 mV (before 1.389 % and 116.6 mV). In the 10 samples at ``tt`` THD reaches 0.71 % (before 35.4 %). ``thd`` and ``thd_samples`` have left ``signoff/pending``.
    * - 16
      - Halving W of the pair leaves about 0.65 of Gm, so only ``ff_hot`` catches the fault, and a wider range would let it escape.
      - serious

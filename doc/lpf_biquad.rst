@@ -265,7 +265,7 @@ Distortion
 
 The thd bench finds the 1 and 10 kHz points with the tune bench's search, which the same template code renders, and drives ``vin`` with a 200 mV peak-to-peak sine about the input common mode at 0.2 fc, 200 Hz and 2 kHz. The sine runs for 8 periods with a maximum time step of a 500th of the period. ``boxtune.post.thd`` takes the last two periods of ``vout``, resamples them onto the deck's own even grid and sums harmonics 2 to 10 from numpy's FFT. It also takes the two periods before them, and fails the run when the harmonics moved by more than a hundredth of the figure (at least 0.005 % of the fundamental), which would mean that the start transient has not died. On a synthetic record with 1 % of third and 0.5 % of second harmonic it gives 1.11803 %, and 1.118 % within 0.01 % when the time steps are uneven (``tests/test_post_thd.py``). A step of a 2000th of the period moved the THD by less than 0.001 % at ``ff_hot``. The deck also runs ngspice's ``fourier`` over the last period, and the post script fails the run when the two methods differ by more than 10 %; in the sign-off run below they agree within 0.002 % of the fundamental at every point. Beside each figure the bench prints the lowest points of ``vout`` and ``n1`` over the window.
 
-Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml``, signoff 1.6c, the commit that added the thd bench):
+Figures of the sizing before the offset work, on the extracted netlists (run: ``signoff run signoff/biquad.toml``, signoff 1.6c, the commit that added the thd bench). The committed sizing meets the row at every corner and in every sample; its figures stand in the page on gm_ota, section Offset and window:
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ The noise bench finds the 1 and 10 kHz points with the same search and runs ``.n
      - 903
      - 250
 
-Figures on the extracted netlists, from the same sign-off run. Only ``ss_cold`` at 10 kHz meets the stretch limit of 150 uVrms.
+Figures on the extracted netlists, from the same sign-off run, before the offset work. Only ``ss_cold`` at 10 kHz meets the stretch limit of 150 uVrms. The committed sizing gives 566, 354 and 830 uVrms at the 1 kHz point at ``tt``, ``ss_cold`` and ``ff_hot`` (gm_ota, section Offset and window).
 
 The plan budgets about 350 uVrms at the 1 kHz point, from the triode pair and from the TIA, whose differential noise reaches the output multiplied by (V_ov - V_DS0) / V_DS0, about 13. The bench gives 603 uVrms at ``tt``, 1.7 times the budget. The noise of each device of the schematic at ``tt``, integrated over the same band and added in quadrature over each group (``tests/test_noise_deck.py``), shows which term dominates:
 

@@ -48,10 +48,33 @@ def test_look_deck_loads_the_output_and_spans_the_range(look_deck):
 def test_gm_deck_spans_the_datasheet_range(gm_deck):
     committed = sizing.load(SIZING)
     currents = [float(value) for value in re.findall(r"^alter iref dc = (\S+)$", gm_deck, re.M)]
-    points, steps = currents[:render.GM_POINTS], currents[render.GM_POINTS:]
+    points, offset, steps = currents[:render.GM_POINTS], currents[render.GM_POINTS], currents[render.GM_POINTS + 1:]
     assert points[0] == pytest.approx(committed["filter"]["ibias_lo_na"] * 1e-9, rel=1e-5)
     assert points[-1] == pytest.approx(committed["filter"]["ibias_hi_na"] * 1e-9, rel=1e-5)
+    assert offset == pytest.approx(committed["corner"]["tt"]["ibias_1khz_na"] * 1e-9, rel=1e-5)
     assert steps == [points[0], points[-1]]
+
+
+def test_gm_deck_prints_the_offset_point_once(gm_deck):
+    committed = sizing.load(SIZING)
+    assert gm_deck.count("print iout_1khz_na\n") == 1 and gm_deck.count("print gm_1khz_ns\n") == 1
+
+    # the current from an op, then Gm from the ac at the bench's frequency
+    block = re.search(r"^alter iref dc = (\S+)\nop\nlet iout_1khz_na = i\(vout\) \* 1e9\nprint iout_1khz_na\n"
+                      r"ac lin 1 (\S+) (\S+)\nlet gm_1khz_ns = real\(i\(vout\)\) \* 1e9\nprint gm_1khz_ns$", gm_deck, re.M)
+    assert block, "no op and ac at the 1 kHz point"
+    assert float(block[1]) == pytest.approx(committed["corner"]["tt"]["ibias_1khz_na"] * 1e-9, rel=1e-5)
+    assert float(block[2]) == float(block[3]) == render.AC_HZ
+
+
+def test_gm_deck_refuses_a_sizing_without_the_1khz_current():
+    committed = sizing.load(SIZING)
+    assert float(render.offset_point(committed, "SIZING")) == pytest.approx(
+        committed["corner"]["tt"]["ibias_1khz_na"] * 1e-9, rel=1e-5)
+    for broken in ({}, {"tt": {}}, {"tt": {"ibias_1khz_na": 0.0}}, {"tt": {"ibias_1khz_na": "x"}}):
+        committed["corner"] = broken
+        with pytest.raises(sizing.DesignError, match="no 1 kHz current at corner tt"):
+            render.offset_point(committed, "SIZING")
 
 
 def test_gm_deck_is_a_plain_deck_with_a_transistor_source(gm_deck):

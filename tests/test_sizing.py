@@ -221,3 +221,108 @@ def test_saturation_below_the_table_is_the_weak_inversion_floor():
     for error in (kit.KitError("no temperature 84"), kit.KitError("above the grid")):
         with pytest.raises(kit.KitError):
             relations.saturation_voltage(LeakyTable(error), relations.PFET, corner, Geometry(6, 8), 3e-9)
+
+
+# threshold mismatch of one transconductor
+
+def test_mismatch_contributors_by_hand(tmp_path):
+    design = sizing.read_design(edited_design(tmp_path))
+    corner = Corner("tt", "tt", 1.4, 27)
+    point = relations.operating_point(FlatTable(gm_id=25.0), corner, core(), 10e-9)
+    terms = {term.device: term for term in sizing.mismatch_contributors(FlatTable(gm_id=25.0), design, corner,
+                                                                          core(), point)}
+    gain = (0.205 - 0.010) / 0.010
+
+    # a TIA input maps one to one onto the differential V_SD, the pair turns that into 19.5 times as much input
+    assert terms["MA"].sigma_vt == pytest.approx(5.456e-3 / 12.0)
+    assert terms["MA"].to_vsd == pytest.approx(1.0)
+    assert terms["MA"].input == pytest.approx(19.5 * 0.45467e-3, rel=1e-4)
+
+    # with equal gm/I a load counts 1.25 I_a over I_a, a fold device and a split cascode 0.25
+    assert terms["MSB"].to_vsd == pytest.approx(1.25)
+    assert terms["MSB"].input == pytest.approx(gain * 1.25 * 10.89e-3 / math.sqrt(752.0))
+    assert terms["MNA"].to_vsd == pytest.approx(0.25)
+    assert terms["MKC2"].to_vsd == pytest.approx(0.25)
+
+    # a conveyor's current error is gm/I dV_T of I_pair / N = 13.3 nA, over Gm = 66.7 nS
+    assert terms["M3"].sigma_vt == pytest.approx(3.356e-3 / math.sqrt(3.0 * 4.0 * 3))
+    assert terms["M3"].to_input == pytest.approx(25.0 * 0.2, rel=1e-6)
+    assert terms["M8"].to_vsd == 0.0
+    assert terms["M1"].sigma_vt == pytest.approx(10.89e-3 / math.sqrt(8.0))
+    assert terms["M1"].to_input == 1.0
+
+    vsd, offset = sizing.mismatch_sigmas(list(terms.values()))
+    assert vsd == pytest.approx(math.sqrt(sum(term.vsd ** 2 for term in terms.values())))
+    assert offset > terms["MA"].input * math.sqrt(2.0)
+    assert set(terms) == {"MA", "MB", "MSA", "MSB", "MDA", "MNA", "MDB", "MNB", "MKC1", "MKC2", "M3", "M4", "M5",
+                          "M6", "M7", "M8", "M1", "M2"}
+
+
+def test_pelgrom_coefficients_are_the_kits():
+    import os
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    text = path.read_text()
+    for model, value in sizing.AVT_MV_UM.items():
+        found = [line for line in text.splitlines() if f"sw_mm_vth0_sky130_fd_pr__{model} =" in line]
+        assert len(found) == 1, model
+        assert float(found[0].split("=")[1].split(";")[0]) * 1e3 == pytest.approx(value)
+
+
+WITHOUT_RECORDS = ('out_of_reach = [', 'not_out_of_reach = [')
+
+
+def worst_room(result):
+    return min(min(result["vcm"] - room.need - room.low, room.high - room.need - result["vcm"])
+               for room in result["rooms"].values())
+
+
+def test_window_without_room_is_refused_unless_three_attempts_are_recorded(tmp_path):
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    result = sizing.size(sizing.read_design(edited_design(tmp_path)), table)
+    assert result["window_misses"] and len(result["window_out_of_reach"]) == 4
+    worst = worst_room(result)
+    assert worst < 0
+
+    with pytest.raises(relations.ClosureError, match="window: at the .* point .* sigma of Vos1 - Vos2.*, at "):
+        sizing.size(sizing.read_design(edited_design(tmp_path, WITHOUT_RECORDS)), table)
+
+    # a smaller signal gives the room back: just enough passes without records, just short is refused
+    swing = 0.200 + 2.0 * (worst - 0.003) / 0.99
+    enough = edited_design(tmp_path, WITHOUT_RECORDS, ("signal_vpp = 0.200", f"signal_vpp = {swing:.4f}"))
+    assert worst_room(sizing.size(sizing.read_design(enough), table)) >= 0
+    swing = 0.200 + 2.0 * (worst + 0.003) / 0.99
+    short = edited_design(tmp_path, WITHOUT_RECORDS, ("signal_vpp = 0.200", f"signal_vpp = {swing:.4f}"))
+    with pytest.raises(relations.ClosureError, match="window: at the"):
+        sizing.size(sizing.read_design(short), table)
+
+
+def test_fewer_than_three_attempts_are_refused(tmp_path):
+    text = (ROOT / "designs" / "wurx_lpf.toml").read_text()
+    start = text.index("out_of_reach = [")
+    third = text.index('    "3, ', start)
+    end = text.index("\n", text.index('    "4, ', third))
+    cut = (text[third:end + 1], "")
+    with pytest.raises(sizing.DesignError, match="three attempts"):
+        sizing.size(sizing.read_design(edited_design(tmp_path, cut)), kit.Table.load(ROOT / "kit" / "sky130.toml"))
+    with pytest.raises(sizing.DesignError, match="three attempts"):
+        sizing.size(sizing.read_design(edited_design(tmp_path, cut, ('    "1, ', '    " ", "1, '))),
+                    kit.Table.load(ROOT / "kit" / "sky130.toml"))
+
+
+def test_lower_edge_is_the_sink_edge_plus_the_distortion_margin(tmp_path):
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    base = sizing.size(sizing.read_design(edited_design(tmp_path)), table)
+    wider = sizing.size(sizing.read_design(edited_design(
+        tmp_path, ("sink_thd_margin_mv = 23.0", "sink_thd_margin_mv = 33.0"))), table)
+    moved = {key: wider["rooms"][key].low - room.low for key, room in base["rooms"].items()}
+
+    # the hot corners' lower edge is the sink's, so it follows the margin mV for mV; no edge moves down
+    assert min(moved.values()) >= -1e-12 and max(moved.values()) == pytest.approx(0.010, abs=1e-9)
+    assert [value for key, value in moved.items() if "ff_hot" in str(key)] == pytest.approx(
+        [0.010] * sum("ff_hot" in str(key) for key in moved), abs=1e-9)
+
+
+def test_missing_distortion_margin_is_refused(tmp_path):
+    path = edited_design(tmp_path, ("sink_thd_margin_mv = 23.0", ""))
+    with pytest.raises(sizing.DesignError, match="sink_thd_margin_mv"):
+        sizing.size(sizing.read_design(path), kit.Table.load(ROOT / "kit" / "sky130.toml"))

@@ -11,6 +11,7 @@ SIZING = "designs/wurx_lpf.sizing.toml"
 TABLE = "kit/sky130.toml"
 LIMITS = "signoff/biquad.limits.toml"
 POINT_NAMES = ("ibias_na", "vsr_mv", "vsd1_mv", "vsd2_mv", "gm_ns")
+OFFSET_NAMES = ("iout_1khz_na", "gm_1khz_ns")
 STEP_ENDS = ("lo", "hi")
 STEP_AT = render.STEP_AT_US * 1e-6
 STEP_RISE = {end: value * 1e-6 for end, value in render.STEP_RISE_US.items()}
@@ -28,6 +29,14 @@ def read_points(text):
     if len(set(counts.values())) != 1 or not counts["gm_ns"]:
         raise PostError(f"the log holds unequal or no tuning points: {counts}")
     return [dict(zip(POINT_NAMES, row)) for row in zip(*(found[name] for name in POINT_NAMES))]
+
+
+def read_offset_point(text):
+    """DC output current and Gm at the 1 kHz point, each printed once."""
+    try:
+        return spice.values(text, OFFSET_NAMES)
+    except spice.SpiceError as error:
+        raise PostError(str(error)) from None
 
 
 def read_step(path):
@@ -68,7 +77,21 @@ def error_pct(predicted, simulated):
     return 100.0 * (predicted - simulated) / simulated
 
 
-def figures(points, predicted, rt_ohm, steps):
+def vds0_diff_mv(point):
+    """V_SD(M1) - V_SD(M2) at one tuning point, in mV."""
+    # rounded to 1 nV, because a matched pair otherwise leaves the residue of the printed digits (about 1e-10 mV),
+    # which reads as a figure without its unit prefix
+    return round(point["vsd1_mv"] - point["vsd2_mv"], 6) + 0.0
+
+
+def offset_mv(iout_na, gm_ns):
+    # positive means the cell acts as if inp were this much higher (i(vout) is the current sourced at out)
+    if gm_ns <= 0:
+        raise PostError(f"the Gm {gm_ns:g} nS at the 1 kHz point is not positive")
+    return 1e3 * iout_na / gm_ns
+
+
+def figures(points, predicted, rt_ohm, steps, offset_point):
     lines = []
     for point, prediction in zip(points, predicted):
         lines.append(("error_pct", error_pct(prediction.gm * 1e9, point["gm_ns"])))
@@ -78,6 +101,8 @@ def figures(points, predicted, rt_ohm, steps):
         error = (point["vsd1_mv"] + point["vsd2_mv"]) / 2 - point["vsr_mv"]
         lines.append((f"vds0_error_{tag}_mv", error))
         lines.append((f"gm_{tag}_ns", point["gm_ns"]))
+        lines.append((f"vds0_diff_{tag}_mv", vds0_diff_mv(point)))
+    lines.append(("offset_1khz_mv", offset_mv(offset_point["iout_1khz_na"], offset_point["gm_1khz_ns"])))
     for tag in STEP_ENDS:
         time, first, second = steps[tag]
         start = STEP_AT + STEP_RISE[tag]
@@ -90,12 +115,13 @@ def run_figures(folder, text):
     if not name:
         raise PostError("SIGNOFF_CORNER is not set")
     points = read_points(text)
+    offset_point = read_offset_point(text)
     corner = sizing.corner_of(LIMITS, name)
     table = kit.Table.load(TABLE)
     rt_ohm, predicted = sizing.predicted_points(DESIGN, SIZING, table, corner,
                                                 [point["ibias_na"] * 1e-9 for point in points])
     steps = {tag: read_step(folder / f"step_{tag}.txt") for tag in STEP_ENDS}
-    return figures(points, predicted, rt_ohm, steps)
+    return figures(points, predicted, rt_ohm, steps, offset_point)
 
 
 if __name__ == "__main__":

@@ -35,6 +35,15 @@ let gm_ns = mag(i(vout)) * 1e9
 print gm_ns
 {%- endfor %}
 
+* dc output current and Gm at the 1 kHz point of the typical corner
+alter iref dc = {{ offset_point }}
+op
+let iout_1khz_na = i(vout) * 1e9
+print iout_1khz_na
+ac lin 1 {{ ac_hz }} {{ ac_hz }}
+let gm_1khz_ns = real(i(vout)) * 1e9
+print gm_1khz_ns
+
 * small input step at both ends of the range
 {%- for end, current, stop_us, rise_us in steps %}
 alter iref dc = {{ current }}

@@ -73,10 +73,11 @@ iprobe1 vss g1 dc 0 ac 0
 iprobe2 vss g2 dc 0 ac 0
 {%- endif %}
 
-* conveyors, 1/N copies and output fold
+* conveyors, 1/N copies and output fold; M5K holds the drain of M5 near the output's level, as M6 sees it
 {{ mos("M3", "d1", g3, "vss", "vss") }}
 {{ mos("M4", "d2", g4, "vss", "vss") }}
-{{ mos("M5", "f", "o1", "vss", "vss") }}
+{{ mos("M5", "f5", "o1", "vss", "vss") }}
+{{ mos("M5K", "f", "vbc", "f5", "vss") }}
 {{ mos("M6", "out", "o2", "vss", "vss") }}
 {{ mos("M7", "f7", "f", "vdd", "vdd") }}
 {{ mos("M8", "f8", "f", "vdd", "vdd") }}

@@ -25,6 +25,7 @@ Run the tests:
 | `boxtune layout SIZING` | the sizing | `build/layout/*.tcl` and `.gds` |
 | `boxtune loops SIZING` | the sizing | loop gain of the V_DS0 loops, `build/loops/report.md` |
 | `boxtune sweep SIZING` | the sizing | DC sweep of the input common mode at the cold corners |
+| `boxtune offset SIZING` | the sizing | threshold mismatch of gm_ota at `tt`, one 1 mV gate source a device group at a time, weighted by each group's Pelgrom sigma, `build/offset/report.md` |
 
 The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy. `make all` runs the first five steps.
 
@@ -34,7 +35,7 @@ The kit table and the sizing are generated files, committed beside their generat
 
 | bench | cell | figures | post script |
 |---|---|---|---|
-| gm | gm_ota | Gm against the prediction, I_T, V_DS0 errors, V_SD overshoot after a step | `boxtune.post.gm` |
+| gm | gm_ota | Gm against the prediction, I_T, V_DS0 errors, V_SD(M1) - V_SD(M2) at both ends of the range, input-referred offset at the typical 1 kHz current, V_SD overshoot after a step | `boxtune.post.gm` |
 | tune | lpf_biquad | fc at both ends of the range; fc, DC gain, supply current, offset and notch at nine points from 1 to 10 kHz | `boxtune.post.tune` (linearity of the law) |
 | thd | lpf_biquad | THD of a 200 mV peak-to-peak sine at 0.2 fc with fc at 1 and at 10 kHz, lowest points of vout and n1 | `boxtune.post.thd` (FFT, checked against ngspice's fourier) |
 | noise | lpf_biquad | output noise from 10 Hz to 10 fc with fc at 1 and at 10 kHz | none |
