@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -130,32 +127,11 @@ def contributors(text, groups, point="", ibias=0.0):
 
 
 def execute(text, folder, timeout=TIMEOUT_S):
-    """ngspice on one deck in its own folder, as spice.run, with a time limit; returns the log."""
-    if shutil.which("ngspice") is None:
-        raise OffsetError("ngspice is not on PATH")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    (folder / "offset.sp").write_text(text)
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    """ngspice on one deck in its own folder, by spice.run with a time limit; returns the log."""
     try:
-        done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise OffsetError(f"ngspice ran longer than {timeout} s in {folder} and was stopped") from None
-    (folder / "offset.log").write_text(done.stdout)
-    (folder / "offset.err").write_text(done.stderr)
-
-    if done.returncode != 0:
-        raise OffsetError(f"ngspice exited with {done.returncode} in {folder}; see offset.log")
-    for stream in (done.stdout, done.stderr):
-        for line in stream.split("\n"):
-            if spice._FAILURE.search(line):
-                raise OffsetError(f"ngspice failed in {folder}: {line.strip()[:200]}")
-    return done.stdout
+        return spice.run(text, folder, "offset", timeout)
+    except spice.SpiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def currents(committed, corner_name=CORNER):

@@ -79,8 +79,9 @@ def header(process, temp, res="typ", cap="typ"):
     return lines + [f".temp {temp:g}"]
 
 
-def run(deck, folder, name="deck"):
-    """Run a whole deck (title line to .end) in its own folder; returns the log text."""
+def run(deck, folder, name="deck", timeout=None):
+    """Run a whole deck (title line to .end) in its own folder; returns the log text. A run longer than timeout
+    seconds, when one is given, is stopped and fails."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -91,8 +92,11 @@ def run(deck, folder, name="deck"):
     (folder / f"{name}.sp").write_text(deck)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran longer than {timeout} s in {folder} and was stopped") from None
     (folder / f"{name}.log").write_text(done.stdout)
     (folder / f"{name}.err").write_text(done.stderr)
 
