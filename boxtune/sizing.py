@@ -1,6 +1,5 @@
 import dataclasses
 import math
-from dataclasses import dataclass
 import tomllib
 from pathlib import Path
 
@@ -209,7 +208,7 @@ def tia_offset_sigma(table, design, corner, ibias):
     return math.sqrt(sum(value ** 2 for value in terms.values())), terms
 
 
-@dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True)
 class Room:
     """The mismatch budget of one corner and band point against its input window."""
     terms: list
@@ -219,8 +218,12 @@ class Room:
     low: float
     high: float
 
+    def margins(self, vcm):
+        """Room left below and above the budget with the input common mode at vcm, in V; negative is short."""
+        return vcm - self.need - self.low, self.high - self.need - vcm
 
-@dataclass(frozen=True)
+
+@dataclasses.dataclass(frozen=True)
 class Contributor:
     """One device's threshold mismatch and what it does to the transconductor."""
     device: str         # the name in the sizing
@@ -428,7 +431,7 @@ def size(design, table):
     vcm = round((lowest + highest) / 2.0, 3)
     misses = []
     for (name, tag), room in rooms.items():
-        if not room.low + room.need <= vcm <= room.high - room.need:
+        if min(room.margins(vcm)) < 0:
             misses.append(
                 f"window: at the {tag} point the input common mode {vcm:.3f} V needs {swing * 500:.0f} mV of swing "
                 f"and {(room.need - swing / 2) * 1e3:.1f} mV for {MISMATCH_SIGMAS:g} sigma of Vos1 - Vos2 (one "
@@ -616,8 +619,7 @@ def render(design, table_path, result, tables):
               f"input_1khz_sigma_mv = {_number(typical.input_sigma * 1e3)}",
               f"window_met = {'false' if result['window_misses'] else 'true'}"]
     if result["window_misses"]:
-        worst = min(min(result["vcm"] - room.need - room.low, room.high - room.need - result["vcm"])
-                    for room in rooms.values())
+        worst = min(min(room.margins(result["vcm"])) for room in rooms.values())
         lines += [f"# not met, out of reach after {len(result['window_out_of_reach'])} recorded attempts: "
                   f"{len(result['window_misses'])} corner points miss it",
                   f"window_worst_room_mv = {_number(worst * 1e3)}"]
@@ -644,10 +646,10 @@ def render(design, table_path, result, tables):
                       f"{_number(window.low_it * 1e3)}, {_number(window.high_tia * 1e3)}, {_number(window.high_tail * 1e3)}]",
                       f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
             room = rooms[(name, tag)]
+            below, above = room.margins(result["vcm"])
             lines += [f"vsd_sigma_{tag}_mv = {_number(room.vsd_sigma * 1e3)}",
                       f"offset_sigma_{tag}_mv = {_number(room.input_sigma * 1e3)}",
-                      f"room_{tag}_mv = [{_number((result['vcm'] - room.need - room.low) * 1e3)}, "
-                      f"{_number((room.high - room.need - result['vcm']) * 1e3)}]"]
+                      f"room_{tag}_mv = [{_number(below * 1e3)}, {_number(above * 1e3)}]"]
         for tag, (point, window, fc) in extremes.items():
             if point.vds0 >= point.vov:
                 lines += [f"pair_saturated_ibias_{tag} = true"]

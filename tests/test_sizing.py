@@ -272,8 +272,7 @@ WITHOUT_RECORDS = ('out_of_reach = [', 'not_out_of_reach = [')
 
 
 def worst_room(result):
-    return min(min(result["vcm"] - room.need - room.low, room.high - room.need - result["vcm"])
-               for room in result["rooms"].values())
+    return min(min(room.margins(result["vcm"])) for room in result["rooms"].values())
 
 
 def test_window_without_room_is_refused_unless_three_attempts_are_recorded(tmp_path):
