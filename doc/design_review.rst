@@ -117,7 +117,7 @@ Third review: mismatch of the drawn block
      - At the hot crossings with resistors low and capacitors high the 10 kHz point needs up to 126 nA, and the block then draws over 5 uA.
      - serious
      - Open: the copies of ibias or the ibias needed per kHz must come down.
-     - The tune bench gives 44 to 46 times ibias at the 10 kHz point at the three corners (4.08 uA at ``ff_hot``). The tune deck at the crossings is not run yet: ``unbuilt:study:crossings``.
+     - The tune bench gives 44 to 46 times ibias at the 10 kHz point at the three corners (4.18 uA at ``ff_hot`` on the extracted block since the offset work). ``tests/test_crossings.py`` runs the tune deck at ``fs_hot_lh`` on the schematic with untied passives: 5.38 uA at 121.6 nA, a listed miss that stands in ``signoff/pending`` as ``crossings:fs_hot_lh:supply_current``. The tune deck at the other crossings is not in a test yet: ``unbuilt:study:crossings``.
    * - 18
      - A 20 ms start-up transient at every operating point would take the sign-off run past its time.
      - serious

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from boxtune import crossings
+from boxtune import crossings, render, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
@@ -57,3 +57,26 @@ def test_crossings_that_bound_the_range_reach_the_band(name, limit, edge):
     (row,) = crossings.run(SIZING, DESIGN, names=[name])
     assert limit not in row.misses, f"{name}: {edge} = {row.values[edge]}"
     assert row.misses == []
+
+
+# the tune deck at the hot crossing that needs the most tuning current, about 20 s
+
+@pytest.fixture(scope="module")
+def hot_tune(tmp_path_factory):
+    committed = sizing.load(SIZING)
+    (corner,) = [entry for entry in sizing.read_design(DESIGN)["_crossings"] if entry.name == "fs_hot_lh"]
+    deck = crossings.deck(render.lpf_biquad(committed, SIZING), render.tune_text(committed, SIZING), corner)
+    log = spice.run(deck, tmp_path_factory.mktemp("tune") / corner.name)
+    return spice.printed(log, ["fc_khz", "idd_ua", "ibias_na"])
+
+
+def test_hot_crossing_tune_deck_reaches_10khz(hot_tune):
+    # the deck's search puts its last point at 10 kHz, and the block draws some tens of times the tuning current
+    assert hot_tune["fc_khz"][-1] == pytest.approx(10.0, rel=0.001)
+    assert 30 < hot_tune["idd_ua"][-1] * 1e3 / hot_tune["ibias_na"][-1] < 60
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, review finding 17: the block draws 5.38 uA at fs_hot_lh with fc at "
+                                       "10 kHz on the schematic, over the 5 uA supply row (crossings:fs_hot_lh:supply_current)")
+def test_hot_crossing_supply_at_10khz_is_within_the_row(hot_tune):
+    assert hot_tune["idd_ua"][-1] <= 5.0
