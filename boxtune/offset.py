@@ -1,4 +1,3 @@
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,11 +29,11 @@ class Run:
 
     @property
     def vsd_sigma(self):
-        return math.sqrt(sum(term.vsd ** 2 for term in self.terms))
+        return sizing.mismatch_sigmas(self.terms)[0]
 
     @property
     def input_sigma(self):
-        return math.sqrt(sum(term.input ** 2 for term in self.terms))
+        return sizing.mismatch_sigmas(self.terms)[1]
 
 
 def devices(committed):
