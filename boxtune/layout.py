@@ -65,7 +65,10 @@ TAP_REACH = 2800
 TAP_GAP = 80
 ROW_SPACE = 80
 STACK_GAP = 400
-RESISTOR_SPACE = 100
+
+# from the top of the snake's poly to a band above: its implant reaches 0.46 um past the poly, and N+ diffusion,
+# the tap of a p row included, keeps 0.325 um from that (rpm.3 + rpm.6 + nsd.5a, 0.525 um from the resistor)
+RESISTOR_SPACE = 170
 SEGMENT_GAP = {"pp": 360, "pn": 160, "np": 160, "nn": 0}
 
 # routing grid: met2 and met4 run vertically, met3 horizontally

@@ -240,6 +240,15 @@ def test_capacitors_sit_over_the_resistor_clear_of_its_ends(drawn):
         assert mim.capm[0] - layout.MIM_TO_METAL3 - layout.NODE_REACH[1] > snake.contact(0)[0] + 80
 
 
+def test_band_above_the_resistor_keeps_n_diffusion_clear_of_its_implant(drawn):
+    # rpm.3 + rpm.6 + nsd.5a: the implant reaches 0.46 um past the poly, and N+ diffusion keeps 0.325 um from it;
+    # the n tap of a p row starts at the row's lower edge, which a longer R_T put over the snake's right end
+    bands, _ = drawn
+    (snake,) = [stack for stack in bands[0] if stack.resistor is not None]
+    above = min(stack.y0 for stack in bands[1])
+    assert (above - (snake.y0 + snake.height)) * 0.005 >= 0.46 + 0.325
+
+
 # routing
 
 @pytest.mark.parametrize("layer, apart, rows, free", [
