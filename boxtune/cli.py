@@ -17,6 +17,10 @@ def _size(args):
     if misses:
         print(f"boxtune size: window budget NOT MET at {len(misses)} corner points, out of reach after "
               f"{len(result['window_out_of_reach'])} recorded attempts; first: {misses[0]}", file=sys.stderr)
+    if result["supply_misses"]:
+        print(f"boxtune size: supply budget NOT MET at {len(result['supply_misses'])} corner points, out of reach "
+              f"after {len(result['supply_out_of_reach'])} recorded attempts; worst: {result['supply_worst_miss']}",
+              file=sys.stderr)
     return 0
 
 

@@ -92,8 +92,8 @@ GM_OTA = [
     [
         ("resistor", "RT", ["CC1", "CC2"]),
         [
-            [("n", "vss", [("plain", ["MNTAIL", "MNC", "MNL", "MNP"], False), ("plain", ["CS"], False)])],
-            [("n", "vss", [("centroid", ["MDA", "MDB", "MNA", "MNB"], True)])],
+            [("n", "vss", [("plain", ["MNTAIL", "MNL", "MNP"], False), ("plain", ["CS"], False)])],
+            [("n", "vss", [("centroid", ["MDA", "MDB", "MNA", "MNB"], True), ("plain", ["MNC"], False)])],
             [("p", "s", [("centroid", ["M1", "M2"], True)])],
         ],
     ],
@@ -109,8 +109,11 @@ GM_OTA = [
                     ("plain", ["M7K", "M8K", "MCD", "MEP", "MEPL", "MIP"], False),
                 ]),
             ],
-            [("p", "vdd", [("centroid", ["MP0", "MPD"], True), ("plain", ["MKA", "MKB", "MKC1", "MKC2"], False)])],
-            [("n", "vss", [("centroid", ["MA", "MB", "MC"], True), ("centroid", ["MNTK", "MNT"], True)])],
+            [("p", "vdd", [("centroid", ["MP0", "MPD"], True)])],
+            [
+                ("n", "vss", [("centroid", ["MA", "MB", "MC"], True), ("centroid", ["MNTK", "MNT"], True)]),
+                ("p", "vdd", [("plain", ["MKA", "MKB", "MKC1", "MKC2"], False)]),
+            ],
             ("array", "p", "vdd", ["MSC", "MSA", "MSB"], "MPL"),
         ],
     ],

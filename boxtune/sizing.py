@@ -16,6 +16,8 @@ SWITCH_N = "nfet_01v8"
 SWITCH_P = "pfet_01v8"
 TIA_TAIL_UNITS = 4
 LOAD_REFERENCE_RATIO = 1.25
+DIODE_VDS = 0.4     # the widest |V_DS| row of the kit table
+WIDE_BIN_UM = 7.0   # nfet_01v8_lvt and pfet_01v8_lvt each have one width bin from 7 um up
 
 
 class DesignError(ValueError):
@@ -306,6 +308,89 @@ def mismatch_sigmas(terms):
     return (math.sqrt(sum(term.vsd ** 2 for term in terms)), math.sqrt(sum(term.input ** 2 for term in terms)))
 
 
+@dataclasses.dataclass(frozen=True)
+class Supply:
+    """The block's supply current at one tuning current, in A.
+
+    branches holds what one transconductor draws from vdd, branch by branch. The block holds two of them, and
+    lpf_bias passes the tuning current itself to vss, which the benches take from vdd through their PMOS source."""
+    ibias: float
+    branches: dict
+
+    @property
+    def transconductor(self):
+        return sum(self.branches.values())
+
+    @property
+    def total(self):
+        return self.ibias + 2.0 * self.transconductor
+
+
+def diode_vsg(table, device, corner, geometry, current):
+    """|V_GS| of a diode-connected device, read in the kit table's saturation row of |V_DS|."""
+    return table.vgs(device, corner.process, corner.temp, geometry.l, current / geometry.squares, DIODE_VDS,
+                     relations.width(table, device, geometry))
+
+
+def drain_error(table, corner, mirror_n, ibias, vds):
+    """The factor by which an NMOS copy of ibias that no cascode holds carries more than its ratio.
+
+    The diode MND, which the cascode MNDK holds at its own V_GS, sets the reference, and a copy whose drain
+    sits at vds carries 1 + (g_ds / I_D)(vds - V_GS) times its ratio, with g_ds / I_D of the kit table in
+    saturation at the unit's current density."""
+    density = ibias / mirror_n.squares
+    vgs = table.vgs(NFET, corner.process, corner.temp, mirror_n.l, density, DIODE_VDS)
+    slope = table.gds_sat(NFET, corner.process, corner.temp, mirror_n.l, density)
+    return 1.0 + slope * (vds - vgs)
+
+
+def supply_current(table, design, corner, core, ibias):
+    """The block's supply current at one tuning current, from the ratios of the copies of ibias.
+
+    MP0 carries (tail_ratio + 1) times the current of MNP over vbp; the loads MSA, MSB and MSC together carry
+    4 LOAD_REFERENCE_RATIO times that of MNL over vbl; the output fold M7 and M8 each carry a 1/N share of
+    half the pair's current. MNP, MNL and MNC hold no cascode, so each carries its drain error, with its drain
+    at vdd less the V_SG of the PMOS diode above it. MP0 against MPD and M7, M8 against the conveyors are
+    counted at their ratios."""
+    bias = bias_branches(design)
+    mirror_n, mirror_p = _geometry(design, "mirror_n"), _geometry(design, "mirror_p")
+    cascode = _geometry(design, "cascode_bias")
+
+    def copy(geometry, current):
+        return drain_error(table, corner, mirror_n, ibias,
+                           corner.vdd - diode_vsg(table, PFET, corner, geometry, current))
+
+    tail = copy(mirror_p, ibias)
+    load = copy(core.tia_load, core.tia_load_ratio * ibias)
+    pair = (core.tail_ratio + 1.0) * ibias * tail - ibias
+    branches = {
+        "MP0": (core.tail_ratio + 1.0) * ibias * tail,
+        "MSA, MSB, MSC": 4.0 * core.tia_load_ratio * ibias * load,
+        "M7, M8": pair / core.division,
+        "MPL": bias["vbl"] * ibias * load,
+        "MPD": bias["vbp"] * ibias * tail,
+        "MCD": bias["vcp"] * ibias * copy(cascode, ibias),
+    }
+    return Supply(ibias, branches)
+
+
+def supply_miss(key, supply, budget):
+    name, tag = key
+    return (f"supply: {supply.total * 1e6:.3f} uA at the {tag} point ({supply.ibias * 1e9:.1f} nA, "
+            f"{supply.total / supply.ibias:.1f} times ibias), over the budget of {budget * 1e6:g} uA, at {name}")
+
+
+def worst_supply(supplies):
+    """The key and Supply of the greatest total, the first of equal ones."""
+    worst = None
+    for key, supply in supplies.items():
+        if worst is None or supply.total > worst[1].total:
+            worst = (key, supply)
+    if worst is None:
+        raise ClosureError("supply: no corner point to judge")
+    return worst
+
+
 def _point_record(table, corner, core, ibias, c_scale, c1, c2):
     point = relations.operating_point(table, corner, core, ibias)
     window = relations.input_window(table, corner, core, point)
@@ -354,7 +439,8 @@ def size(design, table):
 
     # R_T as equal series segments of the typical sheet
     sheet, end = table.sheet("typ", 27)
-    segment_l = round(((rt_typ / rt_units) - end) / sheet * 0.35, 2)
+    # on a 0.04 um step, so that each of the layout's four folds of a segment lies on its 10 nm grid
+    segment_l = round(round(((rt_typ / rt_units) - end) / sheet * 0.35 / 0.04) * 0.04, 2)
     rt_squares = rt_units * segment_l / 0.35
     rt_typ = sheet * rt_squares + end * rt_units
 
@@ -437,9 +523,20 @@ def size(design, table):
                 f"and {(room.need - swing / 2) * 1e3:.1f} mV for {MISMATCH_SIGMAS:g} sigma of Vos1 - Vos2 (one "
                 f"transconductor {room.input_sigma * 1e3:.2f} mV) on each side, inside the window {room.low:.3f} "
                 f"to {room.high:.3f} V (sink edge plus {thd_margin * 1e3:g} mV for distortion), at {name}")
-    out_of_reach = window_out_of_reach(design)
-    if misses and not out_of_reach:
+    window_reach = out_of_reach(design, "transconductor.window_budget")
+    if misses and not window_reach:
         raise ClosureError(misses[0])
+
+    # supply current at both band points of every corner and crossing, against the plan's budget
+    budget = _get(design, "supply.budget_ua", float) * 1e-6
+    supplies = {(name, tag): supply_current(table, design, corner, corners[name][1], ends[tag][0])
+                for name, (corner, rt, c_scale, ends, _) in records.items() for tag in ends}
+    over = {key: supply for key, supply in supplies.items() if supply.total > budget}
+    supply_misses = [supply_miss(key, supply, budget) for key, supply in over.items()]
+    supply_worst_miss = supply_miss(*worst_supply(over), budget) if over else None
+    supply_out_of_reach = out_of_reach(design, "supply")
+    if over and not supply_out_of_reach:
+        raise ClosureError(supply_worst_miss)
 
     compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical)
 
@@ -448,21 +545,26 @@ def size(design, table):
             "ibias_lo": ibias_lo, "ibias_hi": ibias_hi, "vcm": vcm, "c1": c1, "c2": c2,
             "gm_low": gm_low, "gm_high": gm_high, "vds0_low": vds0_low, "offset_sigma": sigma,
             "offset_terms": sigma_terms, "records": records, "typical": typical.name, "rooms": rooms,
-            "thd_margin": thd_margin, "window_misses": misses, "window_out_of_reach": out_of_reach}
+            "thd_margin": thd_margin, "window_misses": misses, "window_out_of_reach": window_reach,
+            "supplies": supplies, "supply_budget": budget, "supply_misses": supply_misses,
+            "supply_worst_miss": supply_worst_miss,
+            "supply_out_of_reach": supply_out_of_reach}
 
 
-def window_out_of_reach(design):
-    """The design's record of a window budget that three attempts did not reach, or an empty list.
+def out_of_reach(design, dotted):
+    """The design's record of a budget that three attempts did not reach, or an empty list.
 
     Like a specification row with out_of_reach, such a budget stays measured and printed as unmet: the sizing
     writes every corner that misses it, and boxtune size says so. Fewer than three records are refused."""
-    records = design.get("transconductor", {}).get("window_budget", {}).get("out_of_reach")
+    table = design
+    for part in dotted.split("."):
+        table = table.get(part, {}) if isinstance(table, dict) else {}
+    records = table.get("out_of_reach") if isinstance(table, dict) else None
     if records is None:
         return []
     if (not isinstance(records, list) or len(records) < 3
             or not all(isinstance(record, str) and record.strip() for record in records)):
-        raise DesignError("transconductor.window_budget.out_of_reach needs three attempts or more, each a "
-                          "non-empty record")
+        raise DesignError(f"{dotted}.out_of_reach needs three attempts or more, each a non-empty record")
     return records
 
 
@@ -503,9 +605,45 @@ def _device(model, geometry, units=None):
     return entry
 
 
+BIAS_BRANCHES = ("vbp", "vcp", "vbl")
+
+
+def bias_branches(design):
+    """The current of each bias branch of a transconductor as a fraction of ibias: vbp (MNP, MPD),
+    vcp (MNC, MCD) and vbl (MNL, MPL, whose loads MSA and MSB each take LOAD_REFERENCE_RATIO / vbl times it)."""
+    table = _get(design, "transconductor.bias_branches", dict)
+    if set(table) != set(BIAS_BRANCHES):
+        raise DesignError(f"transconductor.bias_branches needs exactly {', '.join(BIAS_BRANCHES)}")
+    ratios = {name: _get(design, f"transconductor.bias_branches.{name}", float) for name in BIAS_BRANCHES}
+    for name, ratio in ratios.items():
+        if ratio > (LOAD_REFERENCE_RATIO if name == "vbl" else 1.0):
+            raise DesignError(f"transconductor.bias_branches.{name} is {ratio:g}, more than the copy it biases")
+    return ratios
+
+
+def scaled(geometry, ratio, where):
+    """A device drawn at ratio times the W/L of geometry, so that it runs at the same current density.
+
+    The kit's low-Vt models are binned by width, so a narrower copy carries the W/L of a different bin: at
+    fs_hot_lh a W 3 um diode under W 6 um units put MP0 at 15 times it, not 18. A copy is therefore a narrower
+    device only where both widths lie in the widest bin, and otherwise a whole stack of the same unit. The upper
+    units of a stack sit above the rail that holds their body, so a stack carries its ratio only within their
+    body effect: a two-unit MPD put MP0 at 15.7 times it at ss_cold, ibias,lo, so a branch whose current sets
+    the pair's (vbp) keeps one unit in the design."""
+    width = round(geometry.w * ratio, 3)
+    if geometry.w >= WIDE_BIN_UM and width >= WIDE_BIN_UM and abs(width / 0.005 - round(width / 0.005)) < 1e-6:
+        return Geometry(width, geometry.l, geometry.units, geometry.stack)
+    stack = geometry.stack / ratio
+    if abs(stack - round(stack)) < 1e-9:
+        return Geometry(geometry.w, geometry.l, geometry.units, int(round(stack)))
+    raise DesignError(f"{where}: {ratio:g} of W {geometry.w:g} um is neither a whole stack of the unit nor a "
+                      f"width of the same model bin (both {WIDE_BIN_UM:g} um or wider)")
+
+
 def devices(design, result):
     fixed = lambda name, units=1: _geometry(design, name, units)
     mirror_p, mirror_n = fixed("mirror_p"), fixed("mirror_n")
+    bias = bias_branches(design)
     tail_ratio = _get(design, "transconductor.tail_ratio", int)
     division = _get(design, "transconductor.division", int)
     pair = _get(design, "transconductor.pair", dict)
@@ -523,11 +661,13 @@ def devices(design, result):
     miller = {"model": "cap_mim_m3_1", "w": side, "l": side, "units": 1}
     table = {
         "MNT": _device(NFET, mirror_n), "MNTK": _device(NFET, mirror_n),
-        "MNP": _device(NFET, mirror_n), "MPD": _device(PFET, mirror_p), "MP0": _device(PFET, mirror_p, tail_ratio + 1),
-        "MNTAIL": _device(NFET, mirror_n, TIA_TAIL_UNITS), "MNC": _device(NFET, mirror_n),
-        "MCD": _device(PFET, fixed("cascode_bias")),
-        "MNL": _device(NFET, Geometry(round(mirror_n.w * LOAD_REFERENCE_RATIO, 3), mirror_n.l)),
-        "MPL": _device(PFET, fixed("tia_load")),
+        "MNP": _device(NFET, scaled(mirror_n, bias["vbp"], "MNP")),
+        "MPD": _device(PFET, scaled(mirror_p, bias["vbp"], "MPD")),
+        "MP0": _device(PFET, mirror_p, tail_ratio + 1),
+        "MNTAIL": _device(NFET, mirror_n, TIA_TAIL_UNITS), "MNC": _device(NFET, scaled(mirror_n, bias["vcp"], "MNC")),
+        "MCD": _device(PFET, scaled(fixed("cascode_bias"), bias["vcp"], "MCD")),
+        "MNL": _device(NFET, scaled(mirror_n, bias["vbl"], "MNL")),
+        "MPL": _device(PFET, scaled(fixed("tia_load"), bias["vbl"] / LOAD_REFERENCE_RATIO, "MPL")),
         "M1": _device(PFET, pair), "M2": _device(PFET, pair),
         "RT": {"model": "res_high_po_0p35", "w": 0.35, "l": result["rt_segment_l"], "units": result["rt_units"]},
         "MSA": _device(PFET, fixed("tia_load")), "MSB": _device(PFET, fixed("tia_load")),
@@ -632,6 +772,22 @@ def render(design, table_path, result, tables):
     lines.append("")
 
     # one table a corner: the band ends and the ends of the tuning range
+    (worst_name, worst_tag), worst = worst_supply(result["supplies"])
+    lines += ["# supply current of the block, tuning current included, by supply_current at every corner point",
+              "[supply]",
+              f"budget_ua = {_number(result['supply_budget'] * 1e6)}",
+              f"met = {'false' if result['supply_misses'] else 'true'}",
+              f"worst_ua = {_number(worst.total * 1e6)}",
+              f'worst_at = "{worst_name}, {worst_tag}"',
+              f"worst_ibias_na = {_number(worst.ibias * 1e9)}",
+              f"worst_times_ibias = {_number(worst.total / worst.ibias)}"]
+    if result["supply_misses"]:
+        lines += [f"# not met, out of reach after {len(result['supply_out_of_reach'])} recorded attempts: "
+                  f"{len(result['supply_misses'])} corner points miss it"]
+    lines += ["", "# what one transconductor draws from vdd there, in times ibias", "[supply.branches]"]
+    lines += [f'"{branch}" = {_number(current / worst.ibias)}' for branch, current in worst.branches.items()]
+    lines.append("")
+
     for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
         kind = "corner" if any(corner == entry for entry in design["_corners"]) else "crossing"
         lines += [f"[{kind}.{name}]",
@@ -645,6 +801,7 @@ def render(design, table_path, result, tables):
                       f"window_{tag}_bounds_mv = [{_number(window.low_sink * 1e3)}, {_number(window.low_tia * 1e3)}, "
                       f"{_number(window.low_it * 1e3)}, {_number(window.high_tia * 1e3)}, {_number(window.high_tail * 1e3)}]",
                       f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
+            lines += [f"idd_{tag}_ua = {_number(result['supplies'][(name, tag)].total * 1e6)}"]
             room = rooms[(name, tag)]
             below, above = room.margins(result["vcm"])
             lines += [f"vsd_sigma_{tag}_mv = {_number(room.vsd_sigma * 1e3)}",

@@ -116,8 +116,8 @@ Third review: mismatch of the drawn block
    * - 17
      - At the hot crossings with resistors low and capacitors high the 10 kHz point needs up to 126 nA, and the block then draws over 5 uA.
      - serious
-     - Open: the copies of ibias or the ibias needed per kHz must come down.
-     - The tune bench gives 44 to 46 times ibias at the 10 kHz point at the three corners (4.18 uA at ``ff_hot`` on the extracted block since the offset work). ``tests/test_crossings.py`` runs the tune deck at ``fs_hot_lh`` on the schematic with untied passives: 5.38 uA at 121.6 nA, a listed miss that stands in ``signoff/pending`` as ``crossings:fs_hot_lh:supply_current``. The tune deck at the other crossings is not in a test yet: ``unbuilt:study:crossings``.
+     - The bias branches of each transconductor are fractions of ibias (``vbp`` and ``vcp`` 0.25, ``vbl`` 0.5) and the tail ratio is 9, so the block draws 43.2 times a tuning current that is 8/9 of the former one per kHz (gm_ota, section Supply current). ``boxtune size`` computes the supply current at every corner and crossing and refuses a design over the plan's 4.75 uA; its relation gives 4.711 uA at ``fs_hot_lh``.
+     - The tune deck at every hot crossing on the schematic, ``fs_hot_lh`` kept as a test case: 4.663 uA at 107.6 nA (5.38 uA before); on the extracted block 4.923 uA at 113.5 nA, within the 5 uA row but over the 4.75 uA budget, since the wiring's capacitance asks 5 % more tuning current. ``crossings:fs_hot_lh:supply_current`` has left ``signoff/pending``. The stacked diode MPD puts ``gm_prediction`` at 19.7 % at ``ss_cold`` (7.1 % before).
    * - 18
      - A 20 ms start-up transient at every operating point would take the sign-off run past its time.
      - serious

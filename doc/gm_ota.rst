@@ -47,10 +47,10 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - ``pfet_01v8_lvt`` W 1 L 8, two units each
    * - R_T
      - RT
-     - ``res_high_po_0p35``, eight segments of L 232.12 um, 1.855 MOhm typical
+     - ``res_high_po_0p35``, eight segments of L 261.24 um, 2.087 MOhm typical
    * - tail and PMOS bias
      - MP0, MPD, MNP
-     - ``pfet_01v8_lvt`` W 6 L 8 (MP0 nine units: I_0 + I_T = 9 ibias)
+     - ``pfet_01v8_lvt`` W 6 L 8 (MP0 ten units: I_0 + I_T = 10 ibias; MPD four in series); MNP ``nfet_01v8_lvt`` W 8 L 4, four in series (0.25 ibias)
    * - I_T copy
      - MNT, MNTK
      - ``nfet_01v8_lvt`` W 8 L 4, MNTK on ``vbc``
@@ -58,8 +58,11 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - MA, MB, MC
      - ``nfet_01v8_lvt`` W 9 L 8, two units each, MC four
    * - TIA loads
-     - MSA, MSB, MSC, MPL
-     - ``pfet_01v8_lvt`` W 18.8 L 20, two in series, 1.25 ibias each (MSC twice)
+     - MSA, MSB, MSC, MPL, MNL
+     - ``pfet_01v8_lvt`` W 18.8 L 20, two in series, 1.25 ibias each (MSC twice); MPL W 7.52 L 20, two in series, at 0.5 ibias from MNL (``nfet_01v8_lvt`` W 8 L 4, two in series)
+   * - cascode bias
+     - MNC, MCD
+     - ``nfet_01v8_lvt`` W 8 L 4 and ``pfet_01v8_lvt`` W 0.42 L 8, four in series each, 0.25 ibias
    * - folding mirrors and cascodes
      - MDA, MDB, MNA, MNB, MKA, MKB, MKC1, MKC2
      - ``nfet_01v8`` W 2 L 8; ``pfet_01v8_lvt`` W 6 L 8 (MKC1 and MKC2 split the third branch)
@@ -71,14 +74,14 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - ``pfet_01v8_lvt`` W 6 L 4, two units each, cascodes W 4 L 1
    * - compensation
      - CC1, CC2, CS
-     - ``cap_mim_m3_1`` 24.5 um square (1.22 pF) from each conveyor gate to its drain; CS five ``nfet_01v8_lvt`` W 5 L 5 at ``s`` (1.05 pF)
+     - ``cap_mim_m3_1`` 23.8 um square (1.15 pF) from each conveyor gate to its drain; CS five ``nfet_01v8_lvt`` W 5 L 5 at ``s`` (1.05 pF)
 
 The conveyors and their copies are regular-threshold devices, because the low-threshold nfet has an Early voltage of about 3.5 V at any length in weak inversion, which made the output conductance 5 to 8 % of Gm and the filter's DC gain error about 0.6 dB. The PMOS output mirror is cascoded for the same reason.
 
 Compensation
 ------------
 
-Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.8 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing, and the factor now stands where the top of the range at ``tt`` keeps 60 degrees (section Offset and window). The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
+Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.7 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work and 1.8 until the supply work: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing (section Offset and window), and a low crossover at the bottom of the range lifts the cut-off there and spreads the tuning law over the mismatch samples (section Supply current). With the tail ratio at 9, factors of 1.3, 1.6, 1.7 and 1.8 give 35.0, 61.6, 71.9 and 85.4 degrees at the top of ``tt``. The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
 
 Loop gain, by Middlebrook's double injection at the conveyor gates on the schematic (run: ``boxtune loops designs/wurx_lpf.sizing.toml`` on the committed sizing):
 
@@ -92,53 +95,55 @@ Loop gain, by Middlebrook's double injection at the conveyor gates on the schema
      - crossover / fc
      - phase margin (deg)
    * - tt
-     - ibias,lo 3.448 nA
+     - ibias,lo 3.065 nA
      - differential / common
-     - 2.085 / 54.07
-     - 4.54 / 118
-     - 94.8 / 87.6
+     - 1.974 / 43.53
+     - 4.30 / 94.8
+     - 94.6 / 86.8
    * - tt
-     - ibias,hi 131.8 nA
+     - ibias,hi 117.2 nA
      - differential / common
-     - 672 / 2878
-     - 37.5 / 160
-     - 60.0 / 94.3
+     - 734.8 / 2873
+     - 41.0 / 160
+     - 71.9 / 94.6
    * - ss_cold
      - ibias,lo
      - differential / common
-     - 3.225 / 63.79
-     - 5.48 / 108
-     - 95.5 / 87.3
+     - 3.101 / 50.13
+     - 5.27 / 85.2
+     - 95.2 / 85.7
    * - ss_cold
      - ibias,hi
      - differential / common
-     - 813.9 / 3264
-     - 38.4 / 154
-     - 69.2 / 89.6
+     - 1085 / 3353
+     - 51.2 / 158
+     - 87.0 / 90.3
    * - ff_hot
      - ibias,lo
      - differential / common
-     - 1.458 / 47.9
-     - 3.69 / 121
-     - 94.0 / 88.1
+     - 1.358 / 38.62
+     - 3.44 / 97.9
+     - 93.9 / 87.6
    * - ff_hot
      - ibias,hi
      - differential / common
-     - 564 / 2359
-     - 36.1 / 151
-     - 54.6 / 100.1
+     - 578.1 / 2396
+     - 37.0 / 153
+     - 63.8 / 100.4
 
-Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 60.0 degrees and leaves no room for a smaller C_c. At ibias,lo the differential crossover is only 3.7 to 5.5 fc (2.9 to 4.4 fc with the 1.49 pF of the earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
+Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 71.9 degrees. At ibias,lo the differential crossover is only 3.4 to 5.3 fc (2.9 to 4.4 fc with the 1.49 pF of an earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
 
 Input window
 ------------
 
-``boxtune sweep designs/wurx_lpf.sizing.toml`` sweeps the input common mode over the sizing's 0.242 V plus and minus 100 mV with the output following the input, at the cold corners and at the two crossings that bound the window (run on the committed sizing). V_DS0 moves by at most 0.19 % and the output current by at most 2.6 % of its branch current. The smallest V_SD of the tail M0 is 82.5 mV (``sf_cold_lh``, 10 kHz; 105 mV at the earlier 0.214 V), of the TIA loads 104 mV (``fs_cold``, 1 kHz; 194 mV before the fold cascodes grew to W 6 L 8), and the smallest V_DS of the TIA inputs, the TIA tail and the I_T cascode are 419, 191 and 217 mV. Both smallest figures lie near 4 kT/q at the cold corners, where a device in weak inversion starts to leave saturation; the section Offset and window gives the budget that sets the common mode.
+The figures of this section and of the sections Transconductance, Mismatch and Offset and window are runs of the sizing before the supply work (tail ratio 8, Miller ratio 1.8, project commit ff48724) and were not run again; the section Supply current gives the sign-off figures of the committed design.
+
+``boxtune sweep designs/wurx_lpf.sizing.toml`` sweeps the input common mode over the sizing's 0.242 V plus and minus 100 mV with the output following the input, at the cold corners and at the two crossings that bound the window (run on the sizing of commit ff48724). V_DS0 moves by at most 0.19 % and the output current by at most 2.6 % of its branch current. The smallest V_SD of the tail M0 is 82.5 mV (``sf_cold_lh``, 10 kHz; 105 mV at the earlier 0.214 V), of the TIA loads 104 mV (``fs_cold``, 1 kHz; 194 mV before the fold cascodes grew to W 6 L 8), and the smallest V_DS of the TIA inputs, the TIA tail and the I_T cascode are 419, 191 and 217 mV. Both smallest figures lie near 4 kT/q at the cold corners, where a device in weak inversion starts to leave saturation; the section Offset and window gives the budget that sets the common mode.
 
 Transconductance
 ----------------
 
-The gm bench feeds the cell and ``lpf_bias`` from a PMOS mirror, holds ``out`` at the input common mode, measures Gm at 10 Hz at five tuning currents from ibias,lo to ibias,hi, and steps the input by 10 mV at both ends. Figures on the schematic of the committed sizing (run: ``signoff sim signoff/biquad.toml gm --corner NAME --schematic``):
+The gm bench feeds the cell and ``lpf_bias`` from a PMOS mirror, holds ``out`` at the input common mode, measures Gm at 10 Hz at five tuning currents from ibias,lo to ibias,hi, and steps the input by 10 mV at both ends. Figures on the schematic of the sizing of commit ff48724 (run: ``signoff sim signoff/biquad.toml gm --corner NAME --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -179,14 +184,14 @@ The systematic input offset at ``ff_hot`` is the output fold's: at 85 C the diod
 Mismatch
 --------
 
-Ten mismatch samples at ``tt`` on the extracted cell (run: ``signoff sim signoff/biquad.toml gm --corner tt --samples 10``, committed sizing) give a V_DS0 error from -0.76 to +1.89 mV with a spread (sigma) of 0.79 mV at ibias,lo, and -0.76 to +1.77 mV, sigma 0.73 mV, at ibias,hi. Gm at ibias,lo runs from 22.9 to 29.8 nS, and I_T / ibias from 0.923 to 1.067, since the diode of ``lpf_bias`` and MNT lie in different cells. The sizing's budget of the TIA's common-mode offset is 0.601 mV for one sigma (inputs 0.455, loads 0.310, folding mirrors 0.240 mV), at the plan's aim of 0.6 mV. At 1 kHz, where V_DS0 is 13.9 mV, one sigma of offset moves Gm by about 4 %.
+Ten mismatch samples at ``tt`` on the extracted cell (run: ``signoff sim signoff/biquad.toml gm --corner tt --samples 10``, sizing of commit ff48724) give a V_DS0 error from -0.76 to +1.89 mV with a spread (sigma) of 0.79 mV at ibias,lo, and -0.76 to +1.77 mV, sigma 0.73 mV, at ibias,hi. Gm at ibias,lo runs from 22.9 to 29.8 nS, and I_T / ibias from 0.923 to 1.067, since the diode of ``lpf_bias`` and MNT lie in different cells. The sizing's budget of the TIA's common-mode offset is 0.601 mV for one sigma (inputs 0.455, loads 0.310, folding mirrors 0.240 mV), at the plan's aim of 0.6 mV. At 1 kHz, where V_DS0 is 13.9 mV, one sigma of offset moves Gm by about 4 %.
 
 Offset and window
 -----------------
 
 The filter sees the differential error V_SD(M1) - V_SD(M2) of each transconductor as an input offset of (V_ov - V_DS0) / V_DS0 times itself, and a current error at the output fold or the 1/N copies as that current over Gm. ``n1`` sits at vin + Vos1 - Vos2, so the input window of the transconductors must hold the swing of ``n1`` and the offset of two of them.
 
-**Measure.** The gm bench prints V_SD(M1) - V_SD(M2) at both ends of the range (``vds0_diff_lo_mv``, ``vds0_diff_hi_mv``) and the input-referred offset ``offset_1khz_mv``: the DC output current with the output held at the common mode, over Gm at 10 Hz, at the typical corner's 1 kHz current. Per sample at ``tt`` on the extracted cell, before the work (the sizing of the previous release, rendered with this bench) and after it (committed sizing); runs: ``signoff sim signoff/biquad.toml gm --corner tt --samples 10``:
+**Measure.** The gm bench prints V_SD(M1) - V_SD(M2) at both ends of the range (``vds0_diff_lo_mv``, ``vds0_diff_hi_mv``) and the input-referred offset ``offset_1khz_mv``: the DC output current with the output held at the common mode, over Gm at 10 Hz, at the typical corner's 1 kHz current. Per sample at ``tt`` on the extracted cell, before the work (the sizing of the previous release, rendered with this bench) and after it (sizing of commit ff48724); runs: ``signoff sim signoff/biquad.toml gm --corner tt --samples 10``:
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +340,7 @@ Before the work the same sensitivity run gave 66 mV for one sigma at ``tt``, 7.5
 
 **Budget.** ``boxtune size`` asks at every corner and crossing, at the 1 and 10 kHz points, that the window hold the swing of ``n1`` (half of 200 mV peak-to-peak times the common-mode gain) and 3 sqrt(2) sigma of one transconductor's input offset on each side of the input common mode. The upper edge is the relations' own (pair in triode, TIA inputs, tail). The lower edge is the output sink's V_DS,sat plus ``sink_thd_margin_mv``, which the thd bench sets: at ``ff_hot``, 10 kHz, with the input common mode moved by -10, 0 and +10 mV on the schematic, THD reads 1.14, 0.875 and 0.677 % with the bottom of ``n1`` 17.3, 27.0 and 36.6 mV above the sink's edge, so 1 % lies 22.5 mV above it and the margin is 23 mV. The input common mode is the centre of the room that the worst lower and upper edges leave, 0.242 V (0.231 V with a 1 mV margin, 0.214 V before the work).
 
-The window does not hold the budget. Room on each side, in mV, by the committed sizing (negative is short):
+The window does not hold the budget. Room on each side, in mV, by the sizing of commit ff48724 (negative is short):
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +418,7 @@ The window's lower edge here includes the 23 mV margin. The hot corners and cros
 
 **Distortion.** Attempt 1 showed why the 1 kHz point distorts: a probe of the ``ss_cold`` thd deck found V_SD of both pairs moving in common by 1.23 mV at the signal frequency, 90 degrees ahead of the input, about 13 % of V_DS0. The drains follow the input's common-mode swing of about 94 mV, and that swing must charge CC1 and CC2 through the TIA, which leaves a V_SD error of f / (gm_in / 2 pi C_c) of the swing. The product of that error and the pair's differential input gives second harmonic. Halving C_c in the same deck halved the V_SD ripple and took THD from 1.53 to 0.51 %; removing CS changed nothing. C_c is bounded by the differential loop's margin at ibias,hi, whose margin there depends strongly on the conveyor's gate capacitance and little on the folding mirror's area; conveyors of W 3 L 4 in place of W 6 L 6 let the Miller ratio fall from 2.5 to 1.8 with 60 degrees at ``tt``. With the conveyors at W 3 L 4, ratios of 1.6, 1.8 and 2.0 gave 58.5, 71.0 and 80.6 degrees at the top of ``tt``, and with W 2 L 4 ratio 1.6 gave 62 degrees but a larger offset (17.75 mV) and 1.02 % at ``ff_hot`` on the schematic.
 
-THD on the extracted block, run: ``signoff run signoff/biquad.toml``, committed sizing; before, from the run that added the thd bench:
+THD on the extracted block, run: ``signoff run signoff/biquad.toml``, sizing of commit ff48724; before, from the run that added the thd bench:
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +444,151 @@ THD on the extracted block, run: ``signoff run signoff/biquad.toml``, committed 
 
 **Cost.** Supply current at the 10 kHz point on the extracted block: 3.49 uA at ``tt``, 2.66 uA at ``ss_cold``, 4.18 uA at ``ff_hot`` (3.41 and 4.10 uA before). Output noise at the 1 kHz point: 566 uVrms at ``tt``, 354 at ``ss_cold``, 830 at ``ff_hot`` (603, 380 and 903 before), since the smaller C_c also widens the differential loop. The cell grew from 11,803 to 13,784 um2 and misses the project's 12,000 um2 goal, which stands in the pending list; the block is 46,098 um2 against its 50,000 um2 row. The loops keep their margins (60.0 degrees at the top of ``tt``, no room left there), and ``gm_prediction`` holds within -1.9 to +7.3 % at the three corners on the extracted cell.
 
+Supply current
+--------------
+
+The specification's row is 5 uA at every tuning point, tuning current included, and the plan budgets 4.75 uA at the crossing that needs the most tuning current for 10 kHz (review finding 17). Before this work the tune deck at ``fs_hot_lh`` (``fs``, 85 C, 1.33 V, resistors low and capacitors high) on the schematic drew 5.38 uA with fc at 10 kHz, 44 times its 121.6 nA.
+
+**Where the current goes.** Each branch from vdd at ``fs_hot_lh``, fc at 10 kHz, from an operating point of the tune bench's circuit on the schematic (device currents printed by ngspice), in times ibias. Before: the sizing of the previous release at 121.95 nA; after: the committed sizing at 108.32 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - what it carries
+     - before (x ibias)
+     - after (x ibias)
+   * - MP0
+     - the pair's tail and I_T, (tail ratio + 1) copies of MNP
+     - 9.90
+     - 11.17
+   * - MSA, MSB, MSC
+     - TIA loads, 1.25 ibias each (MSC twice) and the drain error of MNL
+     - 5.44
+     - 5.61
+   * - M7, M8
+     - output fold, 1/N of each half of the pair's current
+     - 2.87
+     - 3.27
+   * - MPL
+     - the loads' diode
+     - 1.36
+     - 0.56
+   * - MPD
+     - MP0's diode
+     - 1.09
+     - 0.29
+   * - MCD
+     - the diode of ``vcp``, the gate of every PMOS cascode
+     - 1.05
+     - 0.28
+   * - one transconductor
+     - 
+     - 21.71
+     - 21.18
+   * - block
+     - two transconductors and the tuning current
+     - 44.4
+     - 43.2
+
+The copies of ibias that hold no cascode (MNP, MNL, MNC) run about 9 % over their ratio at 85 C, because their drains sit near vdd less a PMOS V_SG where their diode MND sits at its own V_GS; MP0 follows MNP's error. The bias cell ``lpf_bias`` draws no current of its own from vdd.
+
+**Changes.**
+
+* The three bias branches are fractions of ibias in the design, ``[transconductor.bias_branches]``: ``vbp`` 0.25 (MNP and MPD, four units in series each), ``vcp`` 0.25 (MNC and MCD, four units in series) and ``vbl`` 0.5 (MNL two units in series, MPL W 7.52 um against the loads' W 18.8 um, so the loads keep 1.25 ibias each). ``sizing.scaled`` draws a copy narrower only where both widths lie in the models' widest width bin (7 um and up), and otherwise as a stack of the unit.
+* The tail ratio is 9 in place of 8. The sizing holds the overdrive at the top of the band, so R_T grows by 9/8 and ibias for a given Gm falls by 8/9, and every copy that does not feed the pair shrinks with it: the tuning range is now 3.07 to 117.2 nA (3.45 to 131.8 nA before).
+* The Miller ratio is 1.7 in place of 1.8 (CC 1.15 pF, 1.22 before), since the TIA now runs at 8/9 of its former current per kHz; section Compensation gives the loops.
+
+**Relation.** ``boxtune size`` computes the supply current at both band points of every corner and crossing (``sizing.supply_current``, ``idd_1khz_ua`` and ``idd_10khz_ua`` of each corner in the sizing, and ``[supply]`` with the worst point and its branches) and refuses a design above ``[supply] budget_ua`` unless three attempts are recorded. Each copy carries its ratio and, where no cascode holds it, a drain error 1 + (g_ds / I_D)(V_DS - V_GS) from the kit table, with V_DS at vdd less the V_SG of the PMOS diode above it. At ``fs_hot_lh``, 10 kHz the relation gives 44.2 times ibias against 43.2 from the circuit: MP0 11.42 (11.17), loads 5.61 (5.61), M7 and M8 3.47 (3.27), MPL 0.56, MPD 0.29 and MCD 0.27. At its own predicted 106.5 nA it gives 4.711 uA, under the 4.75 uA budget. The test ``test_supply_relation_against_the_tune_bench`` runs the tune deck at ``fs_hot_lh`` on the schematic and holds both the relation at the bench's own current and the sizing's figure within 5 % of the bench; ``test_supply_current_by_hand`` checks the relation against a hand calculation.
+
+**Hot crossings.** Supply current with fc at 10 kHz, tune deck with untied passives (run: the tune deck of ``build/benches/tune.sp`` at each crossing through ``crossings.deck``, committed sizing); the extracted column uses the sign-off's extracted ``lpf_biquad``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner or crossing
+     - schematic: uA at nA
+     - extracted: uA at nA
+     - before, schematic (uA)
+   * - fs_hot_lh
+     - 4.663 at 107.6 (the test case)
+     - 4.923 at 113.5
+     - 5.38
+   * - ff_hot_lh
+     - 4.215 at 97.8
+     - 4.455 at 103.3
+     - 4.90
+   * - sf_hot_lh
+     - 3.747 at 89.9
+     - 3.960 at 95.1
+     - 4.33
+   * - fs_hot
+     - 3.738 at 86.6
+     - 3.979 at 92.0
+     - 
+   * - ff_hot
+     - 3.315 at 76.8
+     - 3.561 at 82.3 (the sign-off's figure)
+     - 
+   * - ff_hot_lowv
+     - 3.297 at 77.1
+     - 
+     - 3.85
+   * - fs_hot_hl
+     - 3.028 at 70.5
+     - 
+     - 3.55
+   * - sf_hot
+     - 2.964 at 71.6
+     - 
+     - 
+   * - ff_hot_hl
+     - 2.721 at 63.9
+     - 
+     - 3.20
+   * - sf_hot_hl
+     - 2.383 at 57.9
+     - 
+     - 
+
+Every hot crossing holds the 5 uA row on both netlists. The extracted block needs 5 to 7 % more tuning current for 10 kHz, for the wiring's capacitance at the filter nodes, which the relation does not count; at ``fs_hot_lh`` it draws 4.923 uA, within the row by 1.5 % but over the plan's 4.75 uA budget, which the sizing meets only on its own capacitors.
+
+**Attempts.** Each run at ``fs_hot_lh``, 10 kHz, the tune deck on the schematic:
+
+1. The bias branches at a fraction of ibias by narrower devices (MPD W 3 under MP0's W 6 units, MNP W 4, MNL W 5, MPL W 9.4), tail ratio 8: the narrower devices lie in other width bins of the models, MP0 ran at 7.0 times ibias in place of 9, and the top of the range reached only 9.43 kHz at ibias,hi.
+2. The branches as stacks of the unit (``vbp`` 0.5, ``vcp`` 0.25, ``vbl`` 0.5), tail ratio 8: 4.954 uA at 120.7 nA; with a cascode on MNP, 4.884 uA at 123.0 nA, since a smaller tail needs more ibias at the top of the band.
+3. Tail ratio 9 with ``vbp`` 1 (MNP and MPD one unit each): 4.820 uA at 107.9 nA (relation 4.893 uA, over the budget), with ``gm_prediction`` at ss_cold 7.1 % on the schematic. But ten mismatch samples (run: ``signoff sim signoff/biquad.toml tune --corner tt --samples 40``, extracted) put 6 of 40 samples over the 10 % linearity row with the Miller ratio 1.7, and 5 of 40 with 1.6, with the nominal law at 5.3 to 5.8 %.
+4. The committed design, ``vbp`` 0.25: 4.663 uA at 107.6 nA. The stacked diode MPD carries its ratio only within the body effect of its upper units, so at low currents MP0 runs under its ratio (15.7 times MPD in place of 18 at ``ss_cold``, ibias,lo, with ``vbp`` 0.5). That lowers Gm at the bottom of the band, where the differential loop lifts the cut-off, and flattens the law (2.9 % nominal at ``tt``); it also moves Gm away from the sizing's prediction, which takes the tail at its ratio: ``gm_prediction`` reaches 19.7 % at ``ss_cold``, ibias,lo, on the extracted cell, against its 20 % limit (7.1 % before).
+
+**Scores over 40 mismatch samples** at ``tt`` on the extracted block, the tune bench (run: ``signoff sim signoff/biquad.toml tune --corner tt --samples 40``; samples 1 to 10 are the sign-off's). A score, not a gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - linearity, worst (%), samples over 10 %
+     - output offset, range (mV), samples outside 40 mV
+   * - previous release (tail ratio 8, Miller ratio 1.8)
+     - 9.88, 0
+     - -66.7 to +35.9, 4
+   * - attempt 4 with the Miller ratio 1.8
+     - 14.16, 3
+     - -30.3 to +32.2, 0
+   * - attempt 4 with the Miller ratio 1.6
+     - 5.88, 0
+     - -43.4 to +33.9, 1
+   * - attempt 4 with ``vbp`` 0.5 and the Miller ratio 1.7
+     - 9.46, 0
+     - -32.6 to +48.8, 2
+   * - committed: attempt 4 with the Miller ratio 1.7
+     - 9.44, 0
+     - -25.0 to +37.2, 0
+
+The offset's spread at the 1 kHz point is 13 to 18 mV over 40 samples in every design, so about one sample in 40 lies past 40 mV; the committed design was taken for its score, none of 40 over either row, and 11.9 degrees of margin at the top of ``tt``.
+
+**Sign-off figures** of the committed design on the extracted block (run: ``signoff run signoff/biquad.toml``, signoff as installed, the commit that adds this section): supply current at the 10 kHz point 2.95 uA at ``tt``, 2.26 uA at ``ss_cold``, 3.56 uA at ``ff_hot`` (3.49, 2.66 and 4.18 before); THD at 1 / 10 kHz 0.352 / 0.281 % at ``tt``, 0.515 / 0.100 % at ``ss_cold``, 0.220 / 0.615 % at ``ff_hot``; linearity 2.33 to 2.92 % at the corners and 1.91 to 9.42 % over the ten samples; the 10 Hz gain -0.319 dB at worst over the samples; output offset -10.3 to +23.9 mV; THD 0.71 % at worst over the samples; ``gm_prediction`` -2.2 to +19.7 %; output noise at the 1 kHz point 458, 274 and 694 uVrms (566, 354 and 830 before). The cell is 14,284 um2 and the block 47,349 um2.
+
 Layout
 ------
 
-``boxtune layout`` draws the cell from the committed sizing as a block of 142.24 by 96.905 um (13,784 um2, over the project's goal of 12,000 um2; section Offset and window). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre; full dummies at both ends would take the cell to about 13,000 um2. Every port leaves on met3 at the right edge and is labelled there.
+``boxtune layout`` draws the cell from the committed sizing as a block of 145.645 by 98.075 um (14,284 um2, over the project's goal of 12,000 um2; 142.24 by 96.905 um before the supply work). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates; the band above keeps 0.85 um from the snake's poly, so that the n tap of a p row clears the resistor implant (rpm.3, rpm.6 and nsd.5a), which the longer R_T of the tail ratio 9 put under the tap. Beside it stand the NMOS copies with CS, the fold mirrors with MNC, and the triode pair. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy and the fold and split cascodes, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre. MPL, now W 7.52 um, stands on the rail of the W 18.8 um loads, so its gates lie 5.64 um below their centre; a gradient there moves all three loads together, and the test of the array's centroid in both directions stands as a listed miss. Every port leaves on met3 at the right edge and is labelled there.

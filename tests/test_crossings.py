@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from boxtune import crossings, render, sizing, spice
+from boxtune import crossings, kit, render, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
@@ -76,7 +76,21 @@ def test_hot_crossing_tune_deck_reaches_10khz(hot_tune):
     assert 30 < hot_tune["idd_ua"][-1] * 1e3 / hot_tune["ibias_na"][-1] < 60
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, review finding 17: the block draws 5.38 uA at fs_hot_lh with fc at "
-                                       "10 kHz on the schematic, over the 5 uA supply row (crossings:fs_hot_lh:supply_current)")
 def test_hot_crossing_supply_at_10khz_is_within_the_row(hot_tune):
+    # review finding 17: 5.38 uA before the bias branches were trimmed and the tail ratio raised to 9; the
+    # extracted block draws about 5 % more here (gm_ota, section Supply current)
     assert hot_tune["idd_ua"][-1] <= 5.0
+
+
+def test_supply_relation_against_the_tune_bench(hot_tune):
+    # boxtune size's relation at the bench's own tuning current for 10 kHz, and the sizing's figure at the
+    # current that it predicts, each within 5 % of the bench's idd_ua
+    committed = sizing.load(SIZING)
+    design = sizing.read_design(DESIGN)
+    (corner,) = [entry for entry in design["_crossings"] if entry.name == "fs_hot_lh"]
+    core = sizing._core(design, float(committed["gm_ota"]["M1"]["l"]), committed["transconductor"]["rt_ohm"])
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    bench = hot_tune["idd_ua"][-1]
+    relation = sizing.supply_current(table, design, corner, core, hot_tune["ibias_na"][-1] * 1e-9).total * 1e6
+    assert relation == pytest.approx(bench, rel=0.05)
+    assert committed["crossing"]["fs_hot_lh"]["idd_10khz_ua"] == pytest.approx(bench, rel=0.05)

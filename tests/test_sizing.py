@@ -268,7 +268,7 @@ def test_pelgrom_coefficients_are_the_kits():
         assert float(found[0].split("=")[1].split(";")[0]) * 1e3 == pytest.approx(value)
 
 
-WITHOUT_RECORDS = ('out_of_reach = [', 'not_out_of_reach = [')
+WITHOUT_RECORDS = ('out_of_reach = [\n    "1, built, then', 'not_out_of_reach = [\n    "1, built, then')
 
 
 def worst_room(result):
@@ -297,7 +297,7 @@ def test_window_without_room_is_refused_unless_three_attempts_are_recorded(tmp_p
 
 def test_fewer_than_three_attempts_are_refused(tmp_path):
     text = (ROOT / "designs" / "wurx_lpf.toml").read_text()
-    start = text.index("out_of_reach = [")
+    start = text.index("out_of_reach = [", text.index("[transconductor.window_budget]"))
     third = text.index('    "3, ', start)
     end = text.index("\n", text.index('    "4, ', third))
     cut = (text[third:end + 1], "")
@@ -325,3 +325,105 @@ def test_missing_distortion_margin_is_refused(tmp_path):
     path = edited_design(tmp_path, ("sink_thd_margin_mv = 23.0", ""))
     with pytest.raises(sizing.DesignError, match="sink_thd_margin_mv"):
         sizing.size(sizing.read_design(path), kit.Table.load(ROOT / "kit" / "sky130.toml"))
+
+
+# supply current
+
+class SupplyTable(FlatTable):
+    """FlatTable with one g_ds / I_D for every device in saturation."""
+
+    def __init__(self, slope):
+        super().__init__()
+        self.slope = slope
+
+    def gds_sat(self, device, process, temp, l, density, w=None):
+        return self.slope
+
+
+def test_supply_current_by_hand(tmp_path):
+    design = sizing.read_design(edited_design(tmp_path))
+    corner = Corner("tt", "tt", 1.4, 27)
+
+    # with no drain error the block draws the ratios alone: MP0 9, loads 5, M7 and M8 8/3, MPL 0.5, MPD and MCD
+    # 0.25 times ibias in each transconductor, and the tuning current once
+    plain = sizing.supply_current(SupplyTable(0.0), design, corner, core(), 100e-9)
+    assert plain.total == pytest.approx(100e-9 * (1 + 2 * (9 + 5 + 8 / 3 + 0.5 + 0.25 + 0.25)), rel=1e-9)
+    assert plain.total == pytest.approx(3.63333e-6, rel=1e-5)
+
+    # with 0.5 / V, each copy's drain sits at 1.4 V less the V_SG of its PMOS diode (0.45 V + density / (2 beta
+    # 0.4 V) + 0.2 V), above the NMOS diode's 0.55 V: MNP by 0.19583 V under W 6 L 8, MNL by 0.19169 V under the
+    # load's W 18.8 L 40 at 1.25 ibias, MNC by 0.14048 V under W 0.42 L 8
+    errors = sizing.supply_current(SupplyTable(0.5), design, corner, core(), 100e-9)
+    tail, load, cascode = 1.0979167, 1.0958444, 1.0702381
+    assert errors.branches["MP0"] == pytest.approx(900e-9 * tail, rel=1e-6)
+    assert errors.branches["MSA, MSB, MSC"] == pytest.approx(500e-9 * load, rel=1e-6)
+    assert errors.branches["M7, M8"] == pytest.approx((900e-9 * tail - 100e-9) / 3, rel=1e-6)
+    assert errors.branches["MPL"] == pytest.approx(50e-9 * load, rel=1e-6)
+    assert errors.branches["MPD"] == pytest.approx(25e-9 * tail, rel=1e-6)
+    assert errors.branches["MCD"] == pytest.approx(25e-9 * cascode, rel=1e-6)
+    assert errors.total == pytest.approx(3.98217e-6, rel=1e-5)
+
+
+def test_worst_supply_in_both_orders():
+    low, high = sizing.Supply(100e-9, {"MP0": 1e-6}), sizing.Supply(100e-9, {"MP0": 1.1e-6})
+    assert sizing.worst_supply({"a": low, "b": high}) == ("b", high)
+    assert sizing.worst_supply({"b": high, "a": low}) == ("b", high)
+    assert sizing.worst_supply({"a": low, "c": low})[0] == "a"
+    with pytest.raises(relations.ClosureError, match="no corner point"):
+        sizing.worst_supply({})
+
+
+SUPPLY_BUDGET = "budget_ua = 4.75"
+
+
+def test_supply_over_budget_is_refused_unless_three_attempts_are_recorded(tmp_path):
+    table = kit.Table.load(ROOT / "kit" / "sky130.toml")
+    result = sizing.size(sizing.read_design(edited_design(tmp_path)), table)
+    (name, tag), worst = sizing.worst_supply(result["supplies"])
+    assert (name, tag) == ("fs_hot_lh", "10khz")
+    assert not result["supply_misses"] and worst.total <= 4.75e-6 and result["supply_worst_miss"] is None
+
+    # just short of the worst point is refused, naming it; just above it passes
+    short = edited_design(tmp_path, (SUPPLY_BUDGET, f"budget_ua = {worst.total * 1e6 - 0.002:.4f}"))
+    with pytest.raises(relations.ClosureError, match=r"supply: .* uA at the 10khz point .*, at fs_hot_lh$"):
+        sizing.size(sizing.read_design(short), table)
+    enough = edited_design(tmp_path, (SUPPLY_BUDGET, f"budget_ua = {worst.total * 1e6 + 0.002:.4f}"))
+    assert not sizing.size(sizing.read_design(enough), table)["supply_misses"]
+
+    # three records keep a miss printed as unmet; fewer are refused
+    kept = edited_design(tmp_path, (SUPPLY_BUDGET, 'budget_ua = 4.0\nout_of_reach = ["1, a", "2, b", "3, c"]'))
+    result = sizing.size(sizing.read_design(kept), table)
+    assert result["supply_misses"] and result["supply_worst_miss"].endswith("at fs_hot_lh")
+    two = edited_design(tmp_path, (SUPPLY_BUDGET, 'budget_ua = 4.0\nout_of_reach = ["1, a", "2, b"]'))
+    with pytest.raises(sizing.DesignError, match="supply.out_of_reach needs three attempts"):
+        sizing.size(sizing.read_design(two), table)
+
+
+@pytest.mark.parametrize("edit", [(SUPPLY_BUDGET, ""), (SUPPLY_BUDGET, "budget_ua = -1.0"),
+                                  (SUPPLY_BUDGET, 'budget_ua = "4.75"')])
+def test_missing_or_garbled_supply_budget_is_refused(tmp_path, edit):
+    with pytest.raises(sizing.DesignError, match="supply.budget_ua"):
+        sizing.size(sizing.read_design(edited_design(tmp_path, edit)), kit.Table.load(ROOT / "kit" / "sky130.toml"))
+
+
+@pytest.mark.parametrize("edit, match", [
+    (("vcp = 0.25\n", ""), "needs exactly vbp, vcp, vbl"),
+    (("vcp = 0.25\n", "vcp = 0.25\nvbx = 1.0\n"), "needs exactly vbp, vcp, vbl"),
+    (("vbp = 0.25", "vbp = 1.5"), "vbp is 1.5, more than the copy"),
+    (("vbl = 0.5", "vbl = 1.3"), "vbl is 1.3, more than the copy"),
+    (("vcp = 0.25", "vcp = 0.3"), "MNC: 0.3 of W 8 um is neither"),
+])
+def test_bias_branches_that_cannot_be_drawn_are_refused(tmp_path, edit, match):
+    design = sizing.read_design(edited_design(tmp_path, edit))
+    with pytest.raises(sizing.DesignError, match=match):
+        sizing.devices(design, {"pair_l": 8.0, "rt_segment_l": 10.0, "rt_units": 8, "compensation": {
+            "miller_side_um": 10.0, "cs_units": 1}})
+
+
+def test_a_copy_is_a_stack_of_the_unit_or_a_width_of_the_widest_bin():
+    # W 18.8 and 7.52 um both lie in the widest bin; W 6 and 3 um do not, so half of W 6 um is two units in series
+    assert sizing.scaled(Geometry(18.8, 20.0, 1, 2), 0.4, "MPL") == Geometry(7.52, 20.0, 1, 2)
+    assert sizing.scaled(Geometry(6.0, 8.0), 0.5, "MPD") == Geometry(6.0, 8.0, 1, 2)
+    assert sizing.scaled(Geometry(18.8, 20.0, 1, 2), 0.25, "MPL") == Geometry(18.8, 20.0, 1, 8)
+    with pytest.raises(sizing.DesignError, match="MPD: 0.4 of W 6 um"):
+        sizing.scaled(Geometry(6.0, 8.0), 0.4, "MPD")
