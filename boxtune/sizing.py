@@ -771,7 +771,6 @@ def render(design, table_path, result, tables):
               f"input_mv = {_number(term.input * 1e3)} }}" for term in typical.terms]
     lines.append("")
 
-    # one table a corner: the band ends and the ends of the tuning range
     (worst_name, worst_tag), worst = worst_supply(result["supplies"])
     lines += ["# supply current of the block, tuning current included, by supply_current at every corner point",
               "[supply]",
@@ -788,6 +787,7 @@ def render(design, table_path, result, tables):
     lines += [f'"{branch}" = {_number(current / worst.ibias)}' for branch, current in worst.branches.items()]
     lines.append("")
 
+    # one table a corner: the band ends and the ends of the tuning range
     for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
         kind = "corner" if any(corner == entry for entry in design["_corners"]) else "crossing"
         lines += [f"[{kind}.{name}]",

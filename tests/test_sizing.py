@@ -12,11 +12,11 @@ CASES = ROOT / "tests" / "cases"
 
 
 class FlatTable:
-    """A kit table with one beta and one V_T, for hand calculations."""
+    """A kit table with one beta, one V_T and one g_ds / I_D in saturation, for hand calculations."""
     vds_grid = [0.002, 0.4]
 
-    def __init__(self, beta_square=40e-6, vt=0.45, gm_id=20.0, vgs_n=0.55):
-        self.beta_square, self.vt_value, self.gm_id, self.vgs_n = beta_square, vt, gm_id, vgs_n
+    def __init__(self, beta_square=40e-6, vt=0.45, gm_id=20.0, vgs_n=0.55, gds_id=0.0):
+        self.beta_square, self.vt_value, self.gm_id, self.vgs_n, self.gds_id = beta_square, vt, gm_id, vgs_n, gds_id
 
     def holds(self, device, w):
         return False
@@ -35,6 +35,9 @@ class FlatTable:
 
     def gm_id_sat(self, device, process, temp, l, density, w=None):
         return self.gm_id
+
+    def gds_sat(self, device, process, temp, l, density, w=None):
+        return self.gds_id
 
 
 def core(rt_ohm=1e6):
@@ -329,31 +332,20 @@ def test_missing_distortion_margin_is_refused(tmp_path):
 
 # supply current
 
-class SupplyTable(FlatTable):
-    """FlatTable with one g_ds / I_D for every device in saturation."""
-
-    def __init__(self, slope):
-        super().__init__()
-        self.slope = slope
-
-    def gds_sat(self, device, process, temp, l, density, w=None):
-        return self.slope
-
-
 def test_supply_current_by_hand(tmp_path):
     design = sizing.read_design(edited_design(tmp_path))
     corner = Corner("tt", "tt", 1.4, 27)
 
     # with no drain error the block draws the ratios alone: MP0 9, loads 5, M7 and M8 8/3, MPL 0.5, MPD and MCD
     # 0.25 times ibias in each transconductor, and the tuning current once
-    plain = sizing.supply_current(SupplyTable(0.0), design, corner, core(), 100e-9)
+    plain = sizing.supply_current(FlatTable(), design, corner, core(), 100e-9)
     assert plain.total == pytest.approx(100e-9 * (1 + 2 * (9 + 5 + 8 / 3 + 0.5 + 0.25 + 0.25)), rel=1e-9)
     assert plain.total == pytest.approx(3.63333e-6, rel=1e-5)
 
     # with 0.5 / V, each copy's drain sits at 1.4 V less the V_SG of its PMOS diode (0.45 V + density / (2 beta
     # 0.4 V) + 0.2 V), above the NMOS diode's 0.55 V: MNP by 0.19583 V under W 6 L 8, MNL by 0.19169 V under the
     # load's W 18.8 L 40 at 1.25 ibias, MNC by 0.14048 V under W 0.42 L 8
-    errors = sizing.supply_current(SupplyTable(0.5), design, corner, core(), 100e-9)
+    errors = sizing.supply_current(FlatTable(gds_id=0.5), design, corner, core(), 100e-9)
     tail, load, cascode = 1.0979167, 1.0958444, 1.0702381
     assert errors.branches["MP0"] == pytest.approx(900e-9 * tail, rel=1e-6)
     assert errors.branches["MSA, MSB, MSC"] == pytest.approx(500e-9 * load, rel=1e-6)
