@@ -13,8 +13,6 @@ FLOORPLANS = {"gm_ota": GM_OTA, "lpf_bias": LPF_BIAS}
 EXIT_SIDES = {"gm_ota": "right", "lpf_bias": "left"}
 
 
-# script and run
-
 def layout(sizing_path, name="gm_ota"):
     if name not in FLOORPLANS:
         raise LayoutError(f"{name} is not a leaf cell")
