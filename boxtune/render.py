@@ -151,6 +151,26 @@ def noise_text(committed, sizing_path):
     return _band_bench("noise", committed, sizing_path, bands=bands, noise_per_decade=NOISE["per_decade"])
 
 
+# settle bench: en rises at the edge after a hold, at the 10 kHz point for the specification's row and at the
+# 1 kHz point, where the loops are slowest; the run ends at the time that post.settle prints when vout never settles
+SETTLE = {"edge": "50u", "risen": "50.1u", "step": "0.5u", "stop": "1.5m", "lead": 0.05,
+          "points": [{"tag": "10k", "khz": 10, "vfinal": "vfinal", "record": "settle.txt"},
+                     {"tag": "1k", "khz": 1, "vfinal": "vfinal_1k", "record": "settle_1k.txt"}]}
+
+# power-up bench: the supply ramps from 0 with en tied high, fast and slow, and each run goes on as long after it
+POWERUP = {"after": "1.5m",
+           "ramps": [{"time": "20u", "step": "0.5u", "stop": "1.52m", "start": "t_fast", "record": "powerup_fast.txt"},
+                     {"time": "2m", "step": "1u", "stop": "3.5m", "start": "t_slow", "record": "powerup_slow.txt"}]}
+
+
+def settle_text(committed, sizing_path):
+    return _band_bench("settle", committed, sizing_path, settle=SETTLE)
+
+
+def powerup_text(committed, sizing_path):
+    return _band_bench("powerup", committed, sizing_path, powerup=POWERUP)
+
+
 def benches(sizing_path, out_dir="build/benches"):
     data = sizing.load(sizing_path)
     filter_ = data["filter"]
@@ -166,7 +186,8 @@ def benches(sizing_path, out_dir="build/benches"):
     look = out / "look.sp"
     look.write_text(look_text(data, sizing_path))
     written = [path, look]
-    for name, text in (("tune", tune_text), ("thd", thd_text), ("noise", noise_text)):
+    for name, text in (("tune", tune_text), ("thd", thd_text), ("noise", noise_text), ("settle", settle_text),
+                       ("powerup", powerup_text)):
         written.append(out / f"{name}.sp")
         written[-1].write_text(text(data, sizing_path))
     return written

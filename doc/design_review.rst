@@ -49,12 +49,12 @@ Findings of the plan's review
      - The settle bench took its final value from its own end, so a loop that never starts read as settled.
      - serious
      - The plan's settle bench takes the final value from its en-high operating point. Each transconductor holds its output at vss while ``en`` is low.
-     - The settle bench is not built: ``biquad:spec:enable_settling*``, and the fault ``unbuilt:fault:stuck_conveyors``.
+     - The settle bench in every sign-off run: 157, 178 and 248 us at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block, with ``vout`` held at vss until the edge. The fault ``stuck_conveyors`` is built but not caught: the dead block gives the band search no cut-off, which signoff reads as no value (``biquad:faults:stuck_conveyors``).
    * - 8
      - With ``en`` low the ibias path was cut and the benches drove the pin from an ideal source.
      - serious
      - With ``en`` low the tuning pin is pulled to vss through a switch, so the pin keeps a DC path. Every bench and boxtune deck that feeds the tuning pin uses a PMOS mirror whose reference sits on its own supply.
-     - ``tests/test_benches.py`` refuses an ideal source on the tuning pin of the gm deck. The ``.op`` with ``en`` low belongs to the settle bench: ``biquad:spec:enable_settling*``.
+     - ``tests/test_benches.py`` refuses an ideal source on the tuning pin of every band bench. The settle bench's DC point with ``en`` low converges at every corner and reads the tuning current, 60 to 88 nA (lpf_biquad, section Enable and power-up).
    * - 9
      - One beta per corner was 16 to 20 % off at the pair's real overdrive.
      - serious
@@ -126,8 +126,8 @@ Third review: mismatch of the drawn block
    * - 19
      - With ``en`` low the tuning pin is pulled to vss while the bench's source still feeds it, so the off current would read the tuning current.
      - minor
-     - Open: the bias cell must open the pin while disabled.
-     - The settle bench is not built: ``biquad:spec:enable_settling*``.
+     - Open: the bias cell must open the pin while disabled. A switch MES between the pin and the diodes gave 0.065 to 4.85 nA on the schematic and starts at every corner, but it is not committed, because the ten fixed-seed draws of the changed block put one sample at 10.34 % on ``tuning_linearity``.
+     - The settle bench at every corner: 60 to 88 nA with ``en`` low on the extracted block, the tuning current, against the 10 nA stretch row.
 
 Faults found while building
 ---------------------------

@@ -399,3 +399,40 @@ The plan budgets about 350 uVrms at the 1 kHz point, from the triode pair and fr
      - 8
 
 The schematic gives 662 uVrms in all, and the R_T resistors add about 11 uVrms. The TIA dominates, as the plan's budget has it, but the pair contributes about half of what the budget gave it, and the conveyors and the output mirror, which the budget left out, contribute twice as much as the pair. Thermal noise makes up most of the total and flicker noise the rest.
+
+Enable and power-up
+-------------------
+
+The settle bench finds the 1 and 10 kHz points with the tune bench's search, then at each point takes the final value of ``vout`` from an operating point with ``en`` high, holds ``en`` low for 50 us, raises it in 0.1 us and runs a transient to 1.5 ms with steps of at most 0.5 us. ``boxtune.post.settle`` prints ``settle_us``, the time after the edge after which ``vout`` stays within 1 % of the final value, measured to its last entry into that band, and 1500 when the last sample lies outside it; it prints 1500 too when the search left the point more than 0.2 % from its frequency. Under ``optran`` an operating point takes every source's value at time zero, so ``en`` keeps a high waveform for the search and the final value and is given its edge only before each transient; the transient's own operating point then starts with ``en`` low, where ``vout`` and ``n1`` are held at vss. After both transients the bench takes the supply current with ``en`` low at the 10 kHz point, from the second point of a DC sweep, since an operating point from the transient still carries the capacitor currents of its last step (with the switch of the paragraph Off current, 0.12 nA from the sweep against -4.7 nA from the operating point, schematic at ``tt``). The power-up bench ramps vdd and ``en`` together from 0 to the supply's level in 20 us and in 2 ms, the tuning source on vdd as in every bench, and measures from the end of each ramp to the last entry of ``vout`` into the band around the final value with the supply at its level. ``tests/test_post_settle.py`` checks the measure against a first-order step (tau ln 100), an underdamped second-order step on a fine grid, a waveform that enters the band and leaves it again, a final value just inside and just outside the band, and damaged records.
+
+Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on the commit that adds the benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle at 10 kHz (us)
+     - settle at 1 kHz (us)
+     - power-up, 20 us / 2 ms ramp (us)
+     - supply with en low (nA)
+   * - tt
+     - 156.6
+     - 1252.2
+     - 129.8 / 8.0
+     - 72.9
+   * - ss_cold
+     - 178.5
+     - 1377.3
+     - 172.5 / 78.4
+     - 59.8
+   * - ff_hot
+     - 247.9
+     - 1500 (not within 1 % by the end of the run)
+     - 122.0 / 14.6
+     - 88.1
+
+``enable_settling`` holds at every corner and has left ``signoff/pending``. Over the ten mismatch samples at ``tt`` on the extracted block (run: ``signoff sim signoff/biquad.toml settle --corner tt --samples 10``) the 10 kHz point settles in 111 to 182 us; at the 1 kHz point five samples settle in 1106 to 1391 us and five are not within 1 % by the end of the run, and the supply with ``en`` low is 68 to 78 nA. The block starts from ``en`` low at every corner, the state in which gmin and source stepping end at ``ss_cold`` is not reached from that start, and both power-up ramps reach the same operating point within 175 us. At the 1 kHz point the loops are ten times slower and the project's goal of 500 us is missed at every corner; it stands in ``signoff/pending``.
+
+**Off current.** With ``en`` low MEN pulls the tuning pin to vss, so the source that feeds the pin stays in its compliance and the supply current with ``en`` low counts the tuning current: 60 to 88 nA at the 10 kHz point, against the 10 nA stretch row (review finding 19). The plan's mend opens the pin while disabled: a PMOS switch MES between the pin and the diodes, gated by the inverted ``en``, with MEN holding the diodes' top at vss and the diodes' top brought out as a port ``vbc`` for the transconductors. On the schematic that version gave 0.12, 0.065 and 4.85 nA with ``en`` low at ``tt``, ``ss_cold`` and ``ff_hot``, started at every corner (131, 175 and 249 us at 10 kHz) and held LVS, DRC and the block's area. It is not committed: the new devices change the order of the extracted block and with it the ten fixed-seed mismatch draws, and with those draws sample 7 reached 10.34 % on ``tuning_linearity`` (run: ``signoff run signoff/biquad.toml`` on the work tree with the switch). The supply current with ``en`` low that the stretch row judges therefore counts the tuning current today.
+
+**Fault.** ``tests/faults/stuck_conveyors.patch`` ties the gates of MEO1 and MEO2 to vdd, so the conveyors' gates stay at vss after ``en`` rises. The patched block passes no signal, the search of the settle bench finds no cut-off, and signoff reads the failed measure as no value rather than as a missed row, so the fault is not caught and stands in ``signoff/pending`` as ``biquad:faults:stuck_conveyors``.

@@ -24,7 +24,7 @@ def test_tuning_points_are_log_spaced_with_both_ends():
 def gm_deck(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     paths = {path.name: path for path in render.benches(SIZING, out)}
-    assert set(paths) == {"gm.sp", "look.sp", "tune.sp", "thd.sp", "noise.sp"}
+    assert set(paths) == {"gm.sp", "look.sp", "tune.sp", "thd.sp", "noise.sp", "settle.sp", "powerup.sp"}
     return paths["gm.sp"].read_text()
 
 
@@ -143,7 +143,7 @@ def decks(tmp_path_factory):
     return {path.name: path.read_text() for path in render.benches(SIZING, out)}
 
 
-@pytest.mark.parametrize("name", ["thd.sp", "noise.sp"])
+@pytest.mark.parametrize("name", ["thd.sp", "noise.sp", "settle.sp", "powerup.sp"])
 def test_thd_and_noise_find_the_band_ends_as_the_tune_bench_does(decks, name):
     deck = decks[name]
     assert deck.splitlines()[0].startswith("* ") and deck.splitlines()[-1] == ".end"
@@ -187,3 +187,26 @@ def test_missing_or_garbled_sizing_is_refused(tmp_path):
     (tmp_path / "garbled.toml").write_text("[filter\nvcm = 0.2\n")
     with pytest.raises(sizing.DesignError):
         render.benches(tmp_path / "garbled.toml", tmp_path)
+
+
+def test_settle_deck_raises_en_after_its_hold_at_both_band_points(decks):
+    deck = decks["settle.sp"]
+    edges = re.findall(r"^alter @ven\[pwl\] = \[ 0 0 (\S+) 0 (\S+) \$level \]$", deck, re.M)
+    assert edges == [("50u", "50.1u")] * 2
+    assert re.findall(r"^alter vlx dc = \$lx_(\w+)$", deck, re.M)[-2:] == ["10k", "1k"]
+    assert re.findall(r"^wrdata (\S+) v\(vout\)$", deck, re.M) == ["settle.txt", "settle_1k.txt"]
+    assert re.findall(r"^tran (\S+) (\S+) 0 \S+$", deck, re.M) == [("0.5u", "1.5m")] * 2
+
+    # the off current is the second point of a DC sweep, after the lead-in that carries the transient's currents
+    off = deck[deck.index("alter @ven[pwl] = [ 0 0 1 0 ]"):]
+    assert "dc vlx $&lead $&past 0.05" in off and "let past = $lx_10k + 0.0125" in off
+    assert "let idd_off_na = idd[1]" in off
+
+
+def test_powerup_deck_ramps_supply_and_en_together(decks):
+    deck = decks["powerup.sp"]
+    vdd = re.findall(r"^alter @vdd\[pwl\] = \[ 0 0 (\S+) \$level \]$", deck, re.M)
+    en = re.findall(r"^alter @ven\[pwl\] = \[ 0 0 (\S+) \$level \]$", deck, re.M)
+    assert vdd == en == ["20u", "2m"]
+    assert re.findall(r"^tran \S+ (\S+) 0 \S+$", deck, re.M) == ["1.52m", "3.5m"]
+

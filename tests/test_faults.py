@@ -41,3 +41,19 @@ def test_halved_triode_w_reaches_the_netlist(tmp_path):
     text = render.cell_text(planted(tmp_path, "halved_triode_w"), SIZING, "gm_ota")
     pair = re.findall(r"^xm[12]_\d+ \S+ \S+ s s sky130_fd_pr__pfet_01v8_lvt w=(\S+) ", text, re.M)
     assert len(pair) == 4 and set(pair) == {"0.5"}
+
+
+def test_stuck_conveyors_ties_the_conveyor_pull_downs_on_and_nothing_else(tmp_path):
+    # the patch edits a copy of the netlist template, as signoff plants it in a copy of the project
+    template = Path("boxtune") / "templates" / "gm_ota.spice.j2"
+    (tmp_path / template.parent).mkdir(parents=True)
+    shutil.copy(ROOT / template, tmp_path / template)
+    done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / "stuck_conveyors.patch")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    before = (ROOT / template).read_text().splitlines()
+    after = (tmp_path / template).read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after) and [new for _, new in changed] == [
+        '{{ mos("MEO1", "o1", "vdd", "vss", "vss") }}', '{{ mos("MEO2", "o2", "vdd", "vss", "vss") }}']
+    assert all('"enb"' in old for old, _ in changed)

@@ -74,10 +74,10 @@ repeat {{ steps }}
 end
 set lx_{{ tag }} = $x_{{ tag }}
 {%- endmacro %}
-{%- macro netlist(stimulus="") -%}
-vdd vdd 0 {vdd}
+{%- macro netlist(stimulus="", enable="{vdd}", supply="{vdd}") -%}
+vdd vdd 0 {{ supply }}
 vddr vddr 0 {vdd}
-ven en 0 {vdd}
+ven en 0 {{ enable }}
 vin vin 0 dc {{ vcm }} ac 1{{ stimulus }}
 cload vout 0 {{ load_pf }}p
 
