@@ -4,6 +4,7 @@ import numpy as np
 
 from .. import spice
 from . import PostError, run
+from .tune import BAND_TOLERANCE
 
 BAND = 0.01
 
@@ -20,10 +21,6 @@ CASES = {
     "powerup": (("powerup_fast_us", "powerup_fast.txt", "vfinal", "t_fast", 10.0),
                 ("powerup_slow_us", "powerup_slow.txt", "vfinal", "t_slow", 10.0)),
 }
-
-# the band search stops within 0.05 %, and the plan allows 0.2 %, as for the tune bench
-BAND_TOLERANCE = 2e-3
-
 
 def read_log(text, names):
     """The final values and the start times that the deck printed, each once."""
