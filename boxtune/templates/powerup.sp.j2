@@ -16,7 +16,7 @@ alter vlx dc = $lx_10k
 op
 let vfinal = v(vout)
 print vfinal
-let level = v(vdd)
+let level = @vdd[dc]
 set level = "$&level"
 {%- for ramp in powerup.ramps %}
 

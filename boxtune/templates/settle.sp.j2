@@ -9,10 +9,8 @@ set num_threads=1
 
 {{ search.band_ends() }}
 
-* the supply's level, from an operating point with en high as the netlist gives it
-alter vlx dc = $lx_10k
-op
-let level = v(vdd)
+* the supply's level, from the source's own value
+let level = @vdd[dc]
 set level = "$&level"
 {%- for point in settle.points %}
 
