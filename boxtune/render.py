@@ -153,14 +153,17 @@ def noise_text(committed, sizing_path):
 
 # settle bench: en rises at the edge after a hold, at the 10 kHz point for the specification's row and at the
 # 1 kHz point, where the loops are slowest; the run ends at the time that post.settle prints when vout never settles
-SETTLE = {"edge": "50u", "risen": "50.1u", "step": "0.5u", "stop": "1.5m", "lead": 0.05,
-          "points": [{"tag": "10k", "khz": 10, "vfinal": "vfinal", "record": "settle.txt"},
-                     {"tag": "1k", "khz": 1, "vfinal": "vfinal_1k", "record": "settle_1k.txt"}]}
+SETTLE = {"edge": "50u", "risen": "50.1u", "step": "0.5u", "stop": "1.5m", "lead": 0.05, "start": "t_enable",
+          "points": [{"tag": "10k", "khz": 10, "vfinal": "vfinal", "record": "settle.txt", "figure": "settle_us"},
+                     {"tag": "1k", "khz": 1, "vfinal": "vfinal_1k", "record": "settle_1k.txt",
+                      "figure": "settle_1khz_us"}]}
 
 # power-up bench: the supply ramps from 0 with en tied high, fast and slow, and each run goes on as long after it
-POWERUP = {"after": "1.5m",
-           "ramps": [{"time": "20u", "step": "0.5u", "stop": "1.52m", "start": "t_fast", "record": "powerup_fast.txt"},
-                     {"time": "2m", "step": "1u", "stop": "3.5m", "start": "t_slow", "record": "powerup_slow.txt"}]}
+POWERUP = {"after": "1.5m", "khz": 10, "vfinal": "vfinal",
+           "ramps": [{"time": "20u", "step": "0.5u", "stop": "1.52m", "start": "t_fast", "record": "powerup_fast.txt",
+                      "figure": "powerup_fast_us"},
+                     {"time": "2m", "step": "1u", "stop": "3.5m", "start": "t_slow", "record": "powerup_slow.txt",
+                      "figure": "powerup_slow_us"}]}
 
 
 def settle_text(committed, sizing_path):

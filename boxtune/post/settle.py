@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .. import spice
+from .. import render, spice
 from . import PostError, run
 from .tune import BAND_TOLERANCE
 
@@ -13,14 +13,16 @@ NEVER_US = 1500.0
 
 LEAST_POINTS = 10
 
-# each bench's figures: the name printed, the deck's wrdata record, the names of the final value and of the start of
-# the settling that the deck prints once each, and the band point whose cut-off the deck prints in turn as fc_khz
+# each bench's figures from the tables that render its deck: the name printed, the deck's wrdata record, the names of
+# the final value and of the start of the settling that the deck prints once each, and the band point whose cut-off
+# the deck prints in turn as fc_khz
 CASES = {
-    "settle": (("settle_us", "settle.txt", "vfinal", "t_enable", 10.0),
-               ("settle_1khz_us", "settle_1k.txt", "vfinal_1k", "t_enable", 1.0)),
-    "powerup": (("powerup_fast_us", "powerup_fast.txt", "vfinal", "t_fast", 10.0),
-                ("powerup_slow_us", "powerup_slow.txt", "vfinal", "t_slow", 10.0)),
+    "settle": tuple((point["figure"], point["record"], point["vfinal"], render.SETTLE["start"], float(point["khz"]))
+                    for point in render.SETTLE["points"]),
+    "powerup": tuple((ramp["figure"], ramp["record"], render.POWERUP["vfinal"], ramp["start"],
+                      float(render.POWERUP["khz"])) for ramp in render.POWERUP["ramps"]),
 }
+
 
 def read_log(text, names):
     """The final values and the start times that the deck printed, each once."""

@@ -9,13 +9,13 @@ set num_threads=1
 
 {{ search.band_ends() }}
 
-* the value to settle to: vout at the 10 kHz point with the supply at its level, from its own operating point
-let fc_khz = $fc_10k / 1e3
+* the value to settle to: vout at the {{ powerup.khz }} kHz point with the supply at its level, from its own operating point
+let fc_khz = $fc_{{ powerup.khz }}k / 1e3
 print fc_khz
-alter vlx dc = $lx_10k
+alter vlx dc = $lx_{{ powerup.khz }}k
 op
-let vfinal = v(vout)
-print vfinal
+let {{ powerup.vfinal }} = v(vout)
+print {{ powerup.vfinal }}
 let level = @vdd[dc]
 set level = "$&level"
 {%- for ramp in powerup.ramps %}

@@ -29,8 +29,8 @@ alter @ven[pwl] = [ 0 0 {{ settle.edge }} 0 {{ settle.risen }} $level ]
 tran {{ settle.step }} {{ settle.stop }} 0 {{ settle.step }}
 wrdata {{ point.record }} v(vout)
 {%- endfor %}
-let t_enable = {{ settle.edge }}
-print t_enable
+let {{ settle.start }} = {{ settle.edge }}
+print {{ settle.start }}
 
 * en low at the 10 kHz point: the block's supply current with the bench's source still on the pin. An operating
 * point from the transient still carries the capacitor currents of its last step, so the figure is the second point
