@@ -4,8 +4,17 @@ ac dec {{ per_decade }} {{ start_hz }} {{ stop_hz }}
 let gain = vdb(vout)
 meas ac g10 find gain at={{ gain_hz }}
 let corner = g10 - 3
-meas ac fc when gain=$&corner fall=1
-meas ac floor min gain from=$&fc to={{ floor_to_hz }}
+* a block whose gain never falls 3 dB under its 10 Hz value after that point has no cut-off in the sweep: its end
+* stands for fc and the lowest gain for the floor, so that the band ends are not reached and the deck goes on
+meas ac low min gain from={{ gain_hz }} to={{ stop_hz }}
+let dip = low - corner
+if dip < 0
+  meas ac fc when gain=$&corner fall=1
+  meas ac floor min gain from=$&fc to={{ floor_to_hz }}
+else
+  let fc = {{ stop_hz }}
+  let floor = low
+end
 let notch = g10 - floor
 let lnfc = ln(fc)
 {%- endmacro %}
