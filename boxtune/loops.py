@@ -79,7 +79,7 @@ def deck(cell_text, corner, ibias, mode, hint=None):
              f"vdd vdd 0 {corner.vdd:g}", f"ven en 0 {corner.vdd:g}", f"vcm cm 0 {{vcm}}",
              "vinp inp cm 0", "vinn inn cm 0", "vout out cm 0",
              f"iib 0 ib {ibias:.6g}",
-             "xbias ib en vbn vdd 0 lpf_bias", "xdut inp inn out ib vbn en vdd 0 gm_ota",
+             "xbias ib en vbc vbn vdd 0 lpf_bias", "xdut inp inn out vbc vbn en vdd 0 gm_ota",
              *([f".nodeset v(xdut.s)={hint['s']:.4f} v(xdut.r)={hint['r']:.4f} v(xdut.d1)={hint['r']:.4f} "
                 f"v(xdut.d2)={hint['r']:.4f}"] if hint else []),
              # gmin stepping never converges on this cell, so ngspice goes straight to source stepping

@@ -699,6 +699,7 @@ def bias_devices(design):
         "MNDK": _device(NFET, mirror_n), "MND": _device(NFET, mirror_n),
         "MIP": _device(SWITCH_P, fixed("inverter_p")), "MIN": _device(SWITCH_N, switch_n),
         "MEN": _device(SWITCH_N, switch_n), "MEB": _device(SWITCH_N, switch_n),
+        "MES": _device(SWITCH_P, switch_p),
     }
 
 

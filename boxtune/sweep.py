@@ -32,7 +32,7 @@ def deck(cell_text, corner, ibias, vcm, branch):
              f"iref ref 0 {ibias:.6g}",
              f"xmpr ref ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w={render.SOURCE['w']} l={render.SOURCE['l']}",
              f"xmpo ib ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={render.SOURCE['w']} l={render.SOURCE['l']}",
-             "xbias ib en vbn vdd 0 lpf_bias", "xdut inp inn out ib vbn en vdd 0 gm_ota",
+             "xbias ib en vbc vbn vdd 0 lpf_bias", "xdut inp inn out vbc vbn en vdd 0 gm_ota",
              # gmin stepping never converges on this cell, so ngspice goes straight to source stepping
              ".option gminsteps=0",
              ".control", "set num_threads=1",

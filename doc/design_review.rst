@@ -49,12 +49,12 @@ Findings of the plan's review
      - The settle bench took its final value from its own end, so a loop that never starts read as settled.
      - serious
      - The plan's settle bench takes the final value from its en-high operating point. Each transconductor holds its output at vss while ``en`` is low.
-     - The settle bench in every sign-off run: 157, 178 and 248 us at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block, with ``vout`` held at vss until the edge. The fault ``stuck_conveyors`` is built but not caught: the dead block gives the band search no cut-off, which signoff reads as no value (``biquad:faults:stuck_conveyors``).
+     - The settle bench in every sign-off run: 156, 179 and 247 us at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block, with ``vout`` held at vss until the edge. The fault ``stuck_conveyors`` fails ``enable_settling`` at every corner in every sign-off run: the band search takes the end of its sweep as the cut-off of a block that has none, and a point that the search does not reach reads as never settling (1500 us). ``tests/test_settle_deck.py`` runs the settle deck on a stand-in that passes no signal.
    * - 8
      - With ``en`` low the ibias path was cut and the benches drove the pin from an ideal source.
      - serious
-     - With ``en`` low the tuning pin is pulled to vss through a switch, so the pin keeps a DC path. Every bench and boxtune deck that feeds the tuning pin uses a PMOS mirror whose reference sits on its own supply.
-     - ``tests/test_benches.py`` refuses an ideal source on the tuning pin of every band bench. The settle bench's DC point with ``en`` low converges at every corner and reads the tuning current, 60 to 88 nA (lpf_biquad, section Enable and power-up).
+     - Every bench and boxtune deck that feeds the tuning pin uses a PMOS mirror whose reference sits on its own supply, so when ``en`` low opens the pin (finding 19) the source leaves its compliance and no node is forced to an unbounded voltage.
+     - ``tests/test_benches.py`` refuses an ideal source on the tuning pin of every band bench. The settle bench's DC point with ``en`` low converges at every corner on the extracted block (lpf_biquad, section Enable and power-up).
    * - 9
      - One beta per corner was 16 to 20 % off at the pair's real overdrive.
      - serious
@@ -126,8 +126,8 @@ Third review: mismatch of the drawn block
    * - 19
      - With ``en`` low the tuning pin is pulled to vss while the bench's source still feeds it, so the off current would read the tuning current.
      - minor
-     - Open: the bias cell must open the pin while disabled. A switch MES between the pin and the diodes gave 0.065 to 4.85 nA on the schematic and starts at every corner, but it is not committed, because the ten fixed-seed draws of the changed block put one sample at 10.34 % on ``tuning_linearity``.
-     - The settle bench at every corner: 60 to 88 nA with ``en`` low on the extracted block, the tuning current, against the 10 nA stretch row.
+     - The PMOS switch MES between the pin and the diodes, gated by the inverted ``en``, opens the pin while disabled; MEN holds the diodes' top ``vbc`` at vss. The changed block's draws put one of 40 samples at 10.34 % on ``tuning_linearity`` with the Miller ratio 1.7, so the ratio is 1.6, which halves the spread of the law over 40 samples (gm_ota, section Supply current).
+     - The settle bench in every sign-off run: 0.120, 0.064 and 5.08 nA with ``en`` low at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block, against the 10 nA stretch row (60 to 88 nA before), and the block starts from it at every corner and in every sample.
 
 Faults found while building
 ---------------------------

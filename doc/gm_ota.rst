@@ -81,7 +81,7 @@ The conveyors and their copies are regular-threshold devices, because the low-th
 Compensation
 ------------
 
-Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.7 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work and 1.8 until the supply work: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing (section Offset and window), and a low crossover at the bottom of the range lifts the cut-off there and spreads the tuning law over the mismatch samples (section Supply current). With the tail ratio at 9, factors of 1.3, 1.6, 1.7 and 1.8 give 35.0, 61.6, 71.9 and 85.4 degrees at the top of ``tt``. The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
+Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.6 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work, 1.8 until the supply work and 1.7 until the enable work: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing (section Offset and window), and a low crossover at the bottom of the range lifts the cut-off there and spreads the tuning law over the mismatch samples (section Supply current). With the tail ratio at 9, factors of 1.3, 1.6, 1.7 and 1.8 give 35.0, 61.6, 71.9 and 85.4 degrees at the top of ``tt``. The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
 
 Loop gain, by Middlebrook's double injection at the conveyor gates on the schematic (run: ``boxtune loops designs/wurx_lpf.sizing.toml`` on the committed sizing):
 
@@ -97,41 +97,41 @@ Loop gain, by Middlebrook's double injection at the conveyor gates on the schema
    * - tt
      - ibias,lo 3.065 nA
      - differential / common
-     - 1.974 / 43.53
-     - 4.30 / 94.8
-     - 94.6 / 86.8
+     - 2.073 / 43.26
+     - 4.51 / 94.2
+     - 94.3 / 86.6
    * - tt
      - ibias,hi 117.2 nA
      - differential / common
-     - 734.8 / 2873
-     - 41.0 / 160
-     - 71.9 / 94.6
+     - 683.6 / 2842
+     - 38.1 / 158
+     - 61.6 / 94.8
    * - ss_cold
      - ibias,lo
      - differential / common
-     - 3.101 / 50.13
-     - 5.27 / 85.2
-     - 95.2 / 85.7
+     - 3.254 / 49.81
+     - 5.53 / 84.6
+     - 94.7 / 85.5
    * - ss_cold
      - ibias,hi
      - differential / common
-     - 1085 / 3353
-     - 51.2 / 158
-     - 87.0 / 90.3
+     - 915 / 3321
+     - 43.2 / 157
+     - 74.4 / 90.4
    * - ff_hot
      - ibias,lo
      - differential / common
-     - 1.358 / 38.62
-     - 3.44 / 97.9
-     - 93.9 / 87.6
+     - 1.429 / 38.4
+     - 3.62 / 97.3
+     - 93.7 / 87.5
    * - ff_hot
      - ibias,hi
      - differential / common
-     - 578.1 / 2396
-     - 37.0 / 153
-     - 63.8 / 100.4
+     - 561.1 / 2359
+     - 35.9 / 151
+     - 56.0 / 100.7
 
-Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 71.9 degrees. At ibias,lo the differential crossover is only 3.4 to 5.3 fc (2.9 to 4.4 fc with the 1.49 pF of an earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
+Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 61.6 degrees, 1.6 degrees above the plan's bound (71.9 with the factor 1.7). At ibias,lo the differential crossover is only 3.4 to 5.3 fc (2.9 to 4.4 fc with the 1.49 pF of an earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
 
 Input window
 ------------
@@ -580,13 +580,19 @@ Every hot crossing holds the 5 uA row on both netlists. The extracted block need
    * - attempt 4 with ``vbp`` 0.5 and the Miller ratio 1.7
      - 9.46, 0
      - -32.6 to +48.8, 2
-   * - committed: attempt 4 with the Miller ratio 1.7
+   * - attempt 4 with the Miller ratio 1.7, before the switch MES
      - 9.44, 0
      - -25.0 to +37.2, 0
+   * - with MES in ``lpf_bias`` and the Miller ratio 1.7
+     - 10.34, 1 (spread 2.07)
+     - -17.2 to +29.4, 0
+   * - committed: with MES and the Miller ratio 1.6
+     - 6.08, 0 (spread 1.12)
+     - -23.2 to +36.7, 0
 
-The offset's spread at the 1 kHz point is 13 to 18 mV over 40 samples in every design, so about one sample in 40 lies past 40 mV; the committed design was taken for its score, none of 40 over either row, and 11.9 degrees of margin at the top of ``tt``.
+The offset's spread at the 1 kHz point is 13 to 18 mV over 40 samples in every design, so about one sample in 40 lies past 40 mV. The design with the Miller ratio 1.7 was taken first, for its score before the switch: none of 40 over either row, and 11.9 degrees of margin at the top of ``tt``. The switch MES of the enable work (lpf_biquad, section Enable and power-up) sits in series with the diodes and moves no copy, but it changes the order of the extracted block and with it every sample's draw; with the same ratio one sample of 40 then lay at 10.34 % on the linearity row, and the spread (sigma, printed by signoff) of the law over the 40 samples was 2.07 %. With the ratio 1.6 that spread is 1.12 %, the worst sample 6.08 %, and the output offset keeps its spread (sigma 10.5 against 10.2 mV), so the committed ratio is 1.6. Its cost is the loops' margin at the top of ``tt``, 61.6 degrees against the plan's 60 (section Compensation).
 
-**Sign-off figures** of the committed design on the extracted block (run: ``signoff run signoff/biquad.toml``, signoff as installed, the commit that adds this section): supply current at the 10 kHz point 2.95 uA at ``tt``, 2.26 uA at ``ss_cold``, 3.56 uA at ``ff_hot`` (3.49, 2.66 and 4.18 before); THD at 1 / 10 kHz 0.352 / 0.281 % at ``tt``, 0.515 / 0.100 % at ``ss_cold``, 0.220 / 0.615 % at ``ff_hot``; linearity 2.33 to 2.92 % at the corners and 1.91 to 9.42 % over the ten samples; the 10 Hz gain -0.319 dB at worst over the samples; output offset -10.3 to +23.9 mV; THD 0.71 % at worst over the samples; ``gm_prediction`` -2.2 to +19.7 %; output noise at the 1 kHz point 458, 274 and 694 uVrms (566, 354 and 830 before). The cell is 14,284 um2 and the block 47,349 um2.
+**Sign-off figures** of the committed design on the extracted block (run: ``signoff run signoff/biquad.toml``, signoff as installed, the commit that adds the switch MES and the Miller ratio 1.6): supply current at the 10 kHz point 2.95 uA at ``tt``, 2.26 uA at ``ss_cold``, 3.56 uA at ``ff_hot``; THD at 1 / 10 kHz 0.308 / 0.284 % at ``tt``, 0.468 / 0.103 % at ``ss_cold``, 0.198 / 0.618 % at ``ff_hot``; linearity 2.06 to 2.71 % at the corners and 1.57 to 5.08 % over the ten samples; the 10 Hz gain -0.336 dB at worst over the samples; output offset -23.2 to +36.7 mV; THD 0.53 % at worst over the samples; ``gm_prediction`` -2.2 to +19.8 %; output noise at the 1 kHz point 454, 271 and 686 uVrms. The cell is 14,284 um2 and the block 47,349 um2. With the Miller ratio 1.7 and before the switch (the commit that adds the supply work) the same run gave THD 0.352 / 0.281 % at ``tt``, 0.515 / 0.100 % at ``ss_cold`` and 0.220 / 0.615 % at ``ff_hot``, linearity 2.33 to 2.92 % at the corners and 1.91 to 9.42 % over the samples, ``gm_prediction`` up to 19.7 % and noise 458, 274 and 694 uVrms.
 
 Layout
 ------

@@ -14,13 +14,13 @@ Ports
      - function
    * - vin
      - input
-     - filter input, at the sizing's input common mode of 0.214 V
+     - filter input, at the sizing's input common mode of 0.243 V
    * - vout
      - output
      - filter output, at the DC level of ``vin``
    * - ibias
      - input
-     - tuning current, sunk by the block from a source at vdd
+     - tuning current, sunk by the block from a source at vdd while ``en`` is high; open while ``en`` is low
    * - en
      - input
      - enable, 1.4 V logic, high to run
@@ -34,7 +34,7 @@ Ports
 Bias and enable
 ---------------
 
-``ibias`` flows into two stacked ``nfet_01v8_lvt`` diodes in ``lpf_bias``. The lower one, MND, sets ``vbn``, the gate of every NMOS copy of the tuning current in both transconductors (I_T, the PMOS bias branch whose diode sets I_0, the TIA tails and loads). The pin itself, at the top of the stack, is ``vbc``, the gate of the cascode MNTK of each I_T copy, so MNT works at the drain voltage of MND. The gm bench gives I_T / ibias of 0.9991 to 1.0002 on the schematic and 0.995 to 0.997 on the extracted netlist, whose R_T carries one end resistance where the schematic has eight.
+``ibias`` flows through the PMOS switch MES into two stacked ``nfet_01v8_lvt`` diodes in ``lpf_bias``. The lower one, MND, sets ``vbn``, the gate of every NMOS copy of the tuning current in both transconductors (I_T, the PMOS bias branch whose diode sets I_0, the TIA tails and loads). The top of the stack is ``vbc``, the gate of the cascode MNTK of each I_T copy, so MNT works at the drain voltage of MND. MES is in series with the diodes' drain, so it carries the pin's current whatever its own drop and threshold, and moves no copy's ratio. The gm bench gives I_T / ibias of 0.9991 to 1.0002 on the schematic and 0.995 to 0.997 on the extracted netlist, whose R_T carries one end resistance where the schematic has eight.
 
 .. list-table::
    :header-rows: 1
@@ -54,14 +54,14 @@ Bias and enable
      - filter
      - about 43 ibias
    * - low
-     - to vss through MEN
+     - open (MES off); ``vbc`` to vss through MEN
      - vss (MEB)
      - vdd (MEP, MEPL)
      - vss (MEO1, MEO2)
      - vss (MEOUT)
      - leakage
 
-With ``en`` low the pin keeps a DC path to vss, so the source that drives it stays in its compliance, and both filter nodes start from vss when ``en`` rises.
+With ``en`` low MES opens the pin, so the source that drives it rises out of its compliance and carries no current, and both filter nodes start from vss when ``en`` rises. The supply current with ``en`` low (the stretch row ``off_current``) is what the settle bench draws from vdd with the block disabled and its PMOS source still on the pin: the block's leakage and the source's current into the open pin; the source's reference branch, on its own supply, is not counted.
 
 Capacitors
 ----------
@@ -71,6 +71,8 @@ C1 and C2 are built from equal ``cap_mim_m3_1`` units of 15.7 um (0.502 pF at th
 Layout
 ------
 
+Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing (run: ``make layout`` on the commit that adds the switch MES):
+
 .. list-table::
    :header-rows: 1
 
@@ -79,17 +81,17 @@ Layout
      - height (um)
      - area (um2)
    * - lpf_bias
-     - 27.78
+     - 29.635
      - 9.50
-     - 264
+     - 282
    * - gm_ota
-     - 125.64
-     - 93.95
-     - 11,803
+     - 145.645
+     - 98.075
+     - 14,284
    * - lpf_biquad
-     - 220.01
-     - 188.66
-     - 41,508
+     - 240.015
+     - 197.275
+     - 47,349
 
 The two transconductors are stacked at the left in one orientation, a 6.5 um routing channel runs to their right, the capacitor array sits right of the channel and the bias cell above the array. The specification's area row allows 50,000 um2 and the project's goal for ``gm_ota`` 12,000 um2. DRC, LVS and extraction of all three cells pass in ``signoff run signoff/biquad.toml``.
 
@@ -403,9 +405,9 @@ The schematic gives 662 uVrms in all, and the R_T resistors add about 11 uVrms. 
 Enable and power-up
 -------------------
 
-The settle bench finds the 1 and 10 kHz points with the tune bench's search, then at each point takes the final value of ``vout`` from an operating point with ``en`` high, holds ``en`` low for 50 us, raises it in 0.1 us and runs a transient to 1.5 ms with steps of at most 0.5 us. ``boxtune.post.settle`` prints ``settle_us``, the time after the edge after which ``vout`` stays within 1 % of the final value, measured to its last entry into that band, and 1500 when the last sample lies outside it; it prints 1500 too when the search left the point more than 0.2 % from its frequency. Under ``optran`` an operating point takes every source's value at time zero, so ``en`` keeps a high waveform for the search and the final value and is given its edge only before each transient; the transient's own operating point then starts with ``en`` low, where ``vout`` and ``n1`` are held at vss. After both transients the bench takes the supply current with ``en`` low at the 10 kHz point, from the second point of a DC sweep, since an operating point from the transient still carries the capacitor currents of its last step (with the switch of the paragraph Off current, 0.12 nA from the sweep against -4.7 nA from the operating point, schematic at ``tt``). The power-up bench ramps vdd and ``en`` together from 0 to the supply's level in 20 us and in 2 ms, the tuning source on vdd as in every bench, and measures from the end of each ramp to the last entry of ``vout`` into the band around the final value with the supply at its level. ``tests/test_post_settle.py`` checks the measure against a first-order step (tau ln 100), an underdamped second-order step on a fine grid, a waveform that enters the band and leaves it again, a final value just inside and just outside the band, and damaged records.
+The settle bench finds the 1 and 10 kHz points with the tune bench's search, then at each point takes the final value of ``vout`` from an operating point with ``en`` high, holds ``en`` low for 50 us, raises it in 0.1 us and runs a transient to 1.5 ms with steps of at most 0.5 us. ``boxtune.post.settle`` prints ``settle_us``, the time after the edge after which ``vout`` stays within 1 % of the final value, measured to its last entry into that band, and 1500 when the last sample lies outside it; it prints 1500 too when the search left the point more than 0.2 % from its frequency. Under ``optran`` an operating point takes every source's value at time zero, so ``en`` keeps a high waveform for the search and the final value and is given its edge only before each transient; the transient's own operating point then starts with ``en`` low, where ``vout`` and ``n1`` are held at vss. After both transients the bench takes the supply current with ``en`` low at the 10 kHz point, from the second point of a DC sweep, since an operating point from the transient still carries the capacitor currents of its last step (0.12 nA from the sweep against -4.7 nA from the operating point, schematic at ``tt``). The power-up bench ramps vdd and ``en`` together from 0 to the supply's level in 20 us and in 2 ms, the tuning source on vdd as in every bench, and measures from the end of each ramp to the last entry of ``vout`` into the band around the final value with the supply at its level. ``tests/test_post_settle.py`` checks the measure against a first-order step (tau ln 100), an underdamped second-order step on a fine grid, a waveform that enters the band and leaves it again, a final value just inside and just outside the band, and damaged records.
 
-Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on the commit that adds the benches):
+Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on the work tree of the commit that adds the switch MES and the Miller ratio 1.6):
 
 .. list-table::
    :header-rows: 1
@@ -416,23 +418,25 @@ Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on t
      - power-up, 20 us / 2 ms ramp (us)
      - supply with en low (nA)
    * - tt
-     - 156.6
-     - 1252.2
-     - 129.8 / 8.0
-     - 72.9
+     - 156.2
+     - 1230.6
+     - 130.0 / 8.3
+     - 0.120
    * - ss_cold
-     - 178.5
-     - 1377.3
-     - 172.5 / 78.4
-     - 59.8
+     - 178.6
+     - 1371.7
+     - 172.7 / 78.4
+     - 0.064
    * - ff_hot
-     - 247.9
+     - 247.0
      - 1500 (not within 1 % by the end of the run)
-     - 122.0 / 14.6
-     - 88.1
+     - 122.8 / 16.5
+     - 5.08
 
-``enable_settling`` holds at every corner and has left ``signoff/pending``. Over the ten mismatch samples at ``tt`` on the extracted block (run: ``signoff sim signoff/biquad.toml settle --corner tt --samples 10``) the 10 kHz point settles in 111 to 182 us; at the 1 kHz point five samples settle in 1106 to 1391 us and five are not within 1 % by the end of the run, and the supply with ``en`` low is 68 to 78 nA. The block starts from ``en`` low at every corner, the state in which gmin and source stepping end at ``ss_cold`` is not reached from that start, and both power-up ramps reach the same operating point within 175 us. At the 1 kHz point the loops are ten times slower and the project's goal of 500 us is missed at every corner; it stands in ``signoff/pending``.
+``enable_settling`` and ``off_current`` hold at every corner. Ten mismatch samples at ``tt`` on the extracted block (runs: ``signoff sim signoff/biquad.toml settle --corner tt --samples 10`` and the same with ``powerup``, same work tree): the 10 kHz point settles in 127.6 to 184.4 us; at the 1 kHz point no sample is within 1 % of its final value by the end of the run; the supply with ``en`` low is 0.119 to 0.121 nA; the power-up ramps settle in 136.0 to 179.1 us (20 us) and 14.4 to 65.6 us (2 ms). The block starts from ``en`` low and from both ramps at every corner and in every sample at ``tt``, each time to the operating point with ``en`` high, so the state in which gmin and source stepping end at ``ss_cold`` is reached from none of these starts.
 
-**Off current.** With ``en`` low MEN pulls the tuning pin to vss, so the source that feeds the pin stays in its compliance and the supply current with ``en`` low counts the tuning current: 60 to 88 nA at the 10 kHz point, against the 10 nA stretch row (review finding 19). The plan's mend opens the pin while disabled: a PMOS switch MES between the pin and the diodes, gated by the inverted ``en``, with MEN holding the diodes' top at vss and the diodes' top brought out as a port ``vbc`` for the transconductors. On the schematic that version gave 0.12, 0.065 and 4.85 nA with ``en`` low at ``tt``, ``ss_cold`` and ``ff_hot``, started at every corner (131, 175 and 249 us at 10 kHz) and held LVS, DRC and the block's area. It is not committed: the new devices change the order of the extracted block and with it the ten fixed-seed mismatch draws, and with those draws sample 7 reached 10.34 % on ``tuning_linearity`` (run: ``signoff run signoff/biquad.toml`` on the work tree with the switch). The supply current with ``en`` low that the stretch row judges therefore counts the tuning current today.
+**What sets the settling time.** After the edge ``vout`` stays near vss while the tuning current charges the gates of the copies: at ``tt`` it passes 5 % of its final value 57 us after the edge at the 10 kHz point and 447 us after it at the 1 kHz point, about ten times later at a tenth of the current. A Butterworth response with fc at 10 kHz needs 104.8 us to come within 1 % of a step (1048 us at 1 kHz, by the step response 1 - exp(-zeta w t)(cos w_d t + zeta / sqrt(1 - zeta^2) sin w_d t) with zeta = 1/sqrt(2)); the start (about 52 us, less the 5 us that the ideal response itself takes to reach 5 %) and the response add up to 157 us at 10 kHz, against 156.2 us from the bench. At the 1 kHz point the response alone is over the project's goal of 500 us, which therefore needs the filter nodes held near their final value while ``en`` is low; the block holds them at vss, and the goal stands in ``signoff/pending``. In the samples at 1 kHz the outputs still move toward their own offsets at the end of the run (sample 8: 0.244 V at 1.4 ms, 0.236 V at 1.5 ms, against 0.220 V from its operating point), so the offset of a sample is reached more slowly than the nominal output.
 
-**Fault.** ``tests/faults/stuck_conveyors.patch`` ties the gates of MEO1 and MEO2 to vdd, so the conveyors' gates stay at vss after ``en`` rises. The patched block passes no signal, the search of the settle bench finds no cut-off, and signoff reads the failed measure as no value rather than as a missed row, so the fault is not caught and stands in ``signoff/pending`` as ``biquad:faults:stuck_conveyors``.
+**Off current.** With ``en`` low the PMOS switch MES, gated by the inverted ``en``, opens the pin, and MEN holds the diodes' top ``vbc`` at vss; the source that feeds the pin rises out of its compliance and carries no current (review finding 19). The figure counts what the settle bench draws from vdd with the block disabled: the block's leakage and the source's current into the open pin, not the source's reference branch, which sits on its own supply. It is taken at the 10 kHz point from the second point of a DC sweep. Before the switch, MEN pulled the pin itself to vss, and the figure counted the tuning current, 60 to 88 nA. The first trial of the switch kept the Miller ratio 1.7, and its new draws put one sample at 10.34 % on ``tuning_linearity``; the ratio is now 1.6 (gm_ota, sections Compensation and Supply current).
+
+**Fault.** ``tests/faults/stuck_conveyors.patch`` ties the gates of MEO1 and MEO2 to vdd, so the conveyors' gates stay at vss after ``en`` rises. The patched block passes no signal, so at both band points the search keeps the end of its AC sweep, 10 MHz, as the cut-off, the post script reads the points as not reached, and ``enable_settling`` reads 1500 us at every corner: the fault is caught in every sign-off run. ``tests/test_settle_deck.py`` runs the settle deck on a stand-in that passes no signal; the tune deck on the same stand-in stops at a DC sweep of zero width, a listed miss there.

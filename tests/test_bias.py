@@ -20,10 +20,10 @@ def vds0_agrees(simulated, sized):
 
 def bias_lines(path):
     """The stacked diodes of lpf_bias, the I_T mirror with its cascode and the R_T segments of gm_ota, joined
-    on the node ib (ibias of the bias cell, vbc of the transconductor)."""
+    on the node ib (vbc of both cells)."""
     cell = sizing.load(path)
     lines = []
-    for name, tuning in (("lpf_bias", "ibias"), ("gm_ota", "vbc")):
+    for name, tuning in (("lpf_bias", "vbc"), ("gm_ota", "vbc")):
         for line in render.cell_text(cell, path, name).split("\n"):
             words = line.split()
             lines.append(" ".join("ib" if word == tuning else word for word in words))

@@ -25,7 +25,7 @@ def test_every_bias_unit_is_placed_once(bias_script):
 
 def test_every_bias_port_is_labelled_at_its_left_edge(bias_script, bias_drawn):
     labels = re.findall(r"^label (\S+) c (m\d)$", bias_script, re.MULTILINE)
-    assert labels == [(port, "m3") for port in ["ibias", "en", "vbn", "vdd", "vss"]]
+    assert labels == [(port, "m3") for port in ["ibias", "en", "vbc", "vbn", "vdd", "vss"]]
     assert [port for port, _ in labels] == ports_of("lpf_bias")
     _, router, _ = bias_drawn
     assert {router.grid.split(node)[:2] for node in router.exits.values()} == {(1, 0)}

@@ -132,7 +132,7 @@ def test_no_met5_runs_over_plates_of_both_capacitors(block):
 
 def test_every_net_of_the_block_is_joined(block):
     _, _, router, _ = block
-    assert sorted(router.terminals) == ["en", "ibias", "n1", "vbn", "vdd", "vin", "vout", "vss"]
+    assert sorted(router.terminals) == ["en", "ibias", "n1", "vbc", "vbn", "vdd", "vin", "vout", "vss"]
     for net, groups in router.terminals.items():
         assert all(any(id(pin) in router.chosen[net] for pin in pins) for pins in groups)
     grid = router.grid

@@ -87,8 +87,9 @@ def test_margin_refuses_a_loop_it_cannot_judge(damage, message):
 
 # the deck's injections against a circuit whose loop gain is known
 
-STAND_IN = """.subckt lpf_bias ibias en vbn vdd vss
-rib ibias vss 1meg
+STAND_IN = """.subckt lpf_bias ibias en vbc vbn vdd vss
+rib ibias vbc 1
+rbc vbc vss 1meg
 rbn vbn vss 1meg
 .ends lpf_bias
 .subckt gm_ota inp inn out vbc vbn en vdd vss

@@ -5,7 +5,7 @@ LPF_BIAS = [
         [
             [
                 ("n", "vss", [("centroid", ["MNDK", "MND"], True), ("plain", ["MIN", "MEN", "MEB"], False)]),
-                ("p", "vdd", [("plain", ["MIP"], False)]),
+                ("p", "vdd", [("plain", ["MIP", "MES"], False)]),
             ],
         ],
     ],

@@ -14,8 +14,8 @@ xmpr ref ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w={{ source.w }} l={{ source.
 xmpo ibs ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ source.w }} l={{ source.l }}
 vib ibs ib 0
 
-xbias ib en vbn vdd 0 lpf_bias
-xdut inp inn out ib vbn en vdd 0 gm_ota
+xbias ib en vbc vbn vdd 0 lpf_bias
+xdut inp inn out vbc vbn en vdd 0 gm_ota
 
 .control
 set num_threads=1

@@ -7,11 +7,11 @@ x{{ name | lower }}_{{ k }} {{ top }} {{ bottom }} sky130_fd_pr__{{ dev.model }}
 {%- endmacro %}
 
 .subckt lpf_biquad vin vout ibias en vdd vss
-xbias ibias en vbn vdd vss lpf_bias
+xbias ibias en vbc vbn vdd vss lpf_bias
 
 * OTA1 drives n1 from vin and vout, OTA2 drives vout from n1 and vout
-xota1 vin vout n1 ibias vbn en vdd vss gm_ota
-xota2 n1 vout vout ibias vbn en vdd vss gm_ota
+xota1 vin vout n1 vbc vbn en vdd vss gm_ota
+xota2 n1 vout vout vbc vbn en vdd vss gm_ota
 
 * C1 = 2 C2 from equal units, top plates on the filter nodes
 {{ mim("C1", "n1", "vss") }}
