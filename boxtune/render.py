@@ -156,7 +156,10 @@ def noise_text(committed, sizing_path):
 SETTLE = {"edge": "50u", "risen": "50.1u", "step": "0.5u", "stop": "1.5m", "lead": 0.05, "start": "t_enable",
           "points": [{"tag": "10k", "khz": 10, "vfinal": "vfinal", "record": "settle.txt", "figure": "settle_us"},
                      {"tag": "1k", "khz": 1, "vfinal": "vfinal_1k", "record": "settle_1k.txt",
-                      "figure": "settle_1khz_us"}]}
+                      "figure": "settle_1khz_us"}],
+          # en falls at the 10 kHz point, from its en-high operating point, and vout is followed to vss
+          "fall": {"edge": "2u", "fallen": "2.1u", "step": "2n", "stop": "20u", "start": "t_disable",
+                   "record": "disable.txt", "figure": "disable_us", "vhigh": "vfinal", "khz": 10.0}}
 
 # power-up bench: the supply ramps from 0 with en tied high, fast and slow, and each run goes on as long after it
 POWERUP = {"after": "1.5m", "khz": 10, "vfinal": "vfinal",

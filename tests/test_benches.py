@@ -193,14 +193,22 @@ def test_settle_deck_raises_en_after_its_hold_at_both_band_points(decks):
     deck = decks["settle.sp"]
     edges = re.findall(r"^alter @ven\[pwl\] = \[ 0 0 (\S+) 0 (\S+) \$level \]$", deck, re.M)
     assert edges == [("50u", "50.1u")] * 2
-    assert re.findall(r"^alter vlx dc = \$lx_(\w+)$", deck, re.M)[-2:] == ["10k", "1k"]
-    assert re.findall(r"^wrdata (\S+) v\(vout\)$", deck, re.M) == ["settle.txt", "settle_1k.txt"]
-    assert re.findall(r"^tran (\S+) (\S+) 0 \S+$", deck, re.M) == [("0.5u", "1.5m")] * 2
+    assert re.findall(r"^alter vlx dc = \$lx_(\w+)$", deck, re.M)[-3:] == ["10k", "1k", "10k"]
+    assert re.findall(r"^wrdata (\S+) v\(vout\)$", deck, re.M) == ["settle.txt", "settle_1k.txt", "disable.txt"]
+    assert re.findall(r"^tran (\S+) (\S+) 0 \S+$", deck, re.M) == [("0.5u", "1.5m")] * 2 + [("2n", "20u")]
 
     # the off current is the second point of a DC sweep, after the lead-in that carries the transient's currents
     off = deck[deck.index("alter @ven[pwl] = [ 0 0 1 0 ]"):]
     assert "dc vlx $&lead $&past 0.05" in off and "let past = $lx_10k + 0.0125" in off
     assert "let idd_off_na = idd[1]" in off
+
+    # en falls last, at the 10 kHz point, from its en-high operating point; the fall is judged against the en-high
+    # value of that point
+    fall = deck[deck.index("print idd_off_na"):]
+    assert re.findall(r"^alter @ven\[pwl\] = \[ 0 \$level (\S+) \$level (\S+) 0 \]$", fall, re.M) == [("2u", "2.1u")]
+    assert "alter vlx dc = $lx_10k" in fall and "print t_disable" in fall
+    (ten,) = [point for point in render.SETTLE["points"] if point["khz"] == render.SETTLE["fall"]["khz"]]
+    assert render.SETTLE["fall"]["vhigh"] == ten["vfinal"] and ten["tag"] == "10k"
 
 
 def test_powerup_deck_ramps_supply_and_en_together(decks):

@@ -12,6 +12,8 @@ from boxtune.post import settle
 ROOT = Path(__file__).resolve().parents[1]
 T_ENABLE = 50e-6
 RUN = 1.5e-3
+T_FALL = 2e-6
+FALL_RUN = 20e-6
 TAU = 40e-6
 
 
@@ -132,11 +134,15 @@ def write_run(folder, damage=None):
     time, value = piecewise([(0.0, 0.0), (T_ENABLE, 0.0), (100e-6, 1.0), (200e-6, 1.0), (250e-6, 1.05),
                              (300e-6, 1.0), (RUN, 1.0)])
     lines = ["vfinal = 1.000000e+00", "t_enable = 5.000000e-05", "vfinal_1k = 1.000000e+00",
-             "fc_khz = 1.000040e+01", "fc_khz = 9.99990e-01"]
+             "fc_khz = 1.000040e+01", "fc_khz = 9.99990e-01", "t_disable = 2.000000e-06"]
     if damage == "one cut-off":
-        lines = lines[:-1]
+        lines = lines[:-2] + lines[-1:]
     if damage == "garbled cut-off":
-        lines[-1] = "fc_khz = 1.0q"
+        lines[-2] = "fc_khz = 1.0q"
+    if damage == "no t_disable":
+        lines = lines[:-1]
+    if damage == "garbled t_disable":
+        lines[-1] = "t_disable = 2.0e-6u"
 
     if damage == "no vfinal":
         lines = lines[1:]
@@ -160,6 +166,11 @@ def write_run(folder, damage=None):
     later = time >= T_ENABLE
     np.savetxt(folder / "settle_1k.txt", np.column_stack([time, np.where(later, np.interp(time - 100e-6, time, value),
                                                                           value)]))
+    # en falls at 2 us and vout runs straight to vss in 0.5 us, within 1 % of the en-high value 0.495 us after the edge
+    fall_time = np.linspace(0.0, FALL_RUN, 2001)
+    fall = np.interp(fall_time, [0.0, T_FALL, T_FALL + 0.5e-6, FALL_RUN], [1.0, 1.0, 0.0, 0.0])
+    if damage != "no disable record":
+        np.savetxt(folder / "disable.txt", np.column_stack([fall_time, fall]))
     if damage == "garbled line":
         rows = (folder / "settle.txt").read_text().splitlines()
         rows[400] = rows[400][:-3] + "x"
@@ -176,7 +187,7 @@ def test_script_prints_the_settling_time(tmp_path):
     write_run(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "settle_us = 240\nsettle_1khz_us = 340\n"
+    assert done.stdout == "settle_us = 240\nsettle_1khz_us = 340\ndisable_us = 0.495\n"
 
 
 def test_powerup_script_measures_from_each_supply_ramp(tmp_path):
@@ -201,7 +212,9 @@ def test_a_point_that_the_band_search_did_not_reach_never_settles(tmp_path, khz,
                                                    else "vfinal = 1.000000e+00"))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert done.stdout == ("settle_us = 240\n" if settles else "settle_us = 1500\n") + "settle_1khz_us = 340\n"
+    # a block that does not reach the 10 kHz point is not judged on its fall either: the record's length stands
+    assert done.stdout == (("settle_us = 240\n" if settles else "settle_us = 1500\n") + "settle_1khz_us = 340\n"
+                           + ("disable_us = 0.495\n" if settles else "disable_us = 18\n"))
 
 
 @pytest.mark.parametrize("bench", [None, "nobench"])
@@ -213,7 +226,7 @@ def test_script_without_a_known_bench_is_refused(tmp_path, bench):
 
 @pytest.mark.parametrize("damage", ["no log", "no record", "garbled line", "short record", "no vfinal",
                                     "garbled vfinal", "vfinal zero", "t_enable twice", "time falls", "one cut-off",
-                                    "garbled cut-off",
+                                    "garbled cut-off", "no t_disable", "garbled t_disable", "no disable record",
                                     "ends before the edge"])
 def test_script_fails_on_missing_or_damaged_input(tmp_path, damage):
     write_run(tmp_path, damage=damage)
@@ -221,3 +234,33 @@ def test_script_fails_on_missing_or_damaged_input(tmp_path, damage):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "boxtune post settle" in done.stderr
+
+
+# the fall to vss after en falls: the band is 1 % of the en-high value around 0 V
+
+@pytest.mark.parametrize("floor, enters", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_a_fall_just_inside_and_just_outside_the_band_around_vss(floor, enters):
+    # vout falls from 1 V to a floor that lies just inside or just outside 1 % of 1 V, either side of vss
+    time = np.linspace(0.0, FALL_RUN, 2001)
+    value = np.interp(time, [0.0, T_FALL, T_FALL + 1e-6, FALL_RUN], [1.0, 1.0, floor, floor])
+    never = (FALL_RUN - T_FALL) * 1e6
+    figure = settle.settle_us(time, value, 0.0, T_FALL, scale=1.0, never=never)
+    if enters:
+        # the straight fall from 1 V enters through the band's upper edge, 10 mV, and stays inside on either side
+        assert figure == pytest.approx((1.0 - 0.01) / (1.0 - floor), rel=1e-9)
+    else:
+        assert figure == never
+
+
+def test_first_order_fall_to_vss_takes_tau_ln_100():
+    time = np.linspace(0.0, FALL_RUN, 20001)
+    tau = 0.1e-6
+    value = np.where(time < T_FALL, 0.25, 0.25 * np.exp(-np.maximum(time - T_FALL, 0.0) / tau))
+    figure = settle.settle_us(time, value, 0.0, T_FALL, scale=0.25, never=18.0)
+    assert figure == pytest.approx(tau * math.log(100) * 1e6, rel=2e-3)
+
+
+def test_a_fall_with_no_scale_is_refused():
+    time = np.linspace(0.0, FALL_RUN, 2001)
+    with pytest.raises(settle.PostError, match="no band"):
+        settle.settle_us(time, np.zeros_like(time), 0.0, T_FALL)

@@ -25,13 +25,14 @@ STOP_KHZ = 10e3
 
 def test_a_block_without_a_cut_off_never_settles_and_the_deck_goes_on(tmp_path):
     # the settle deck runs to its end without a failed measure; the search leaves the sweep's end as the cut-off at
-    # both points, so neither point is reached and both figures read as never settling
+    # both points, so neither point is reached and every figure reads as never settling
     committed = sizing.load(SIZING)
     folder = tmp_path / "tt"
     text = spice.run(crossings.deck(DEAD_BLOCK, render.settle_text(committed, SIZING), TT), folder)
     assert spice.printed(text, ["fc_khz"])["fc_khz"] == [pytest.approx(STOP_KHZ)] * 2
     assert settle.figures(folder, text, "settle") == [("settle_us", settle.NEVER_US),
-                                                      ("settle_1khz_us", settle.NEVER_US)]
+                                                      ("settle_1khz_us", settle.NEVER_US),
+                                                      ("disable_us", pytest.approx(18.0))]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss of the tune deck: when the search leaves the same end of the "

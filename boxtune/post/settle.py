@@ -53,11 +53,13 @@ def read_record(path):
     return time, vout
 
 
-def settle_us(time, value, vfinal, t_enable):
-    """Time from the enable edge to the last entry of vout into the band around vfinal, in us.
+def settle_us(time, value, vfinal, t_enable, scale=None, never=NEVER_US):
+    """Time from the enable edge to the last entry of vout into the band around vfinal, in us, and never when the
+    last sample lies outside it.
 
-    The entry lies between the last sample outside the band and the next one, where the straight line through the
-    two crosses the band's edge. A sample on the edge counts as inside."""
+    The band's half-width is BAND times scale, which is vfinal unless given (a fall to vss takes the level it falls
+    from). The entry lies between the last sample outside the band and the next one, where the straight line through
+    the two crosses the band's edge. A sample on the edge counts as inside."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < LEAST_POINTS:
         raise PostError(f"a record of {len(time)} points is too short, it needs {LEAST_POINTS}")
@@ -67,11 +69,12 @@ def settle_us(time, value, vfinal, t_enable):
         raise PostError(f"the record starts at {time[0]:.6g} s, after the enable edge at {t_enable:.6g} s")
     if time[-1] <= t_enable:
         raise PostError(f"the record ends at {time[-1]:.6g} s, not after the enable edge at {t_enable:.6g} s")
-    if vfinal == 0:
-        raise PostError("vfinal is 0 V, so there is no band around it")
+    scale = vfinal if scale is None else scale
+    if scale == 0:
+        raise PostError("the band's scale is 0 V, so there is no band around the final value")
 
     # both edges are compared directly, so that a sample placed on one counts as inside
-    half = BAND * abs(vfinal)
+    half = BAND * abs(scale)
     low, high = vfinal - half, vfinal + half
     outside = (value < low) | (value > high)
     outside[time < t_enable] = False
@@ -80,7 +83,7 @@ def settle_us(time, value, vfinal, t_enable):
         return 0.0
     last = int(np.flatnonzero(outside)[-1])
     if last == len(time) - 1:
-        return NEVER_US
+        return never
 
     edge = high if value[last] > high else low
     share = (value[last] - edge) / (value[last] - value[last + 1])
@@ -102,7 +105,24 @@ def figures(folder, log_text, bench):
             lines.append((figure, NEVER_US))
             continue
         lines.append((figure, settle_us(time, vout, found[vfinal], found[start])))
+    if bench == "settle":
+        lines.append(disable_line(folder, log_text, cutoffs))
     return lines
+
+
+def disable_line(folder, log_text, cutoffs):
+    """Time from the falling edge of en to the last entry of vout into the band of 1 % of the en-high value around
+    vss, at the 10 kHz point; the record's length after the edge when it never enters, or when the block did not
+    reach the point."""
+    fall = render.SETTLE["fall"]
+    found = read_log(log_text, [fall["vhigh"], fall["start"]])
+    time, vout = read_record(folder / fall["record"])
+    never = (time[-1] - found[fall["start"]]) * 1e6
+    if abs(cutoffs[fall["khz"]] / fall["khz"] - 1.0) > BAND_TOLERANCE:
+        print(f"boxtune post settle: the cut-off is {cutoffs[fall['khz']]:.4g} kHz, not {fall['khz']:g} kHz, so "
+              f"{fall['figure']} is {never:g}", file=sys.stderr)
+        return fall["figure"], never
+    return fall["figure"], settle_us(time, vout, 0.0, found[fall["start"]], scale=found[fall["vhigh"]], never=never)
 
 
 def main(argv):

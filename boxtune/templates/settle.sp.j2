@@ -1,4 +1,4 @@
-* settle bench of lpf_biquad: the final value with en high, vout after en rises with fc set to 10 and to 1 kHz, and the supply with en low, rendered by boxtune benches from {{ sizing_path }}
+* settle bench of lpf_biquad: the final value with en high, vout after en rises with fc set to 10 and to 1 kHz, the supply with en low, and vout after en falls, rendered by boxtune benches from {{ sizing_path }}
 * output loaded with the datasheet's capacitance, tuning current from a PMOS mirror with its reference on vddr
 {%- import "search.j2" as search with context %}
 
@@ -42,5 +42,14 @@ dc vlx $&lead $&past {{ settle.lead }}
 let idd = -i(vdd) * 1e9
 let idd_off_na = idd[1]
 print idd_off_na
+
+* en falls at the 10 kHz point: the transient starts from the en-high operating point, and the disabled block pulls
+* vout to vss through MEOUT, whose gate the enable inverter drives
+alter vlx dc = $lx_10k
+alter @ven[pwl] = [ 0 $level {{ settle.fall.edge }} $level {{ settle.fall.fallen }} 0 ]
+tran {{ settle.fall.step }} {{ settle.fall.stop }} 0 {{ settle.fall.step }}
+wrdata {{ settle.fall.record }} v(vout)
+let {{ settle.fall.start }} = {{ settle.fall.edge }}
+print {{ settle.fall.start }}
 .endc
 .end

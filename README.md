@@ -39,6 +39,6 @@ The kit table and the sizing are generated files, committed beside their generat
 | tune | lpf_biquad | fc at both ends of the range; fc, DC gain, supply current, offset and notch at nine points from 1 to 10 kHz | `boxtune.post.tune` (linearity of the law) |
 | thd | lpf_biquad | THD of a 200 mV peak-to-peak sine at 0.2 fc with fc at 1 and at 10 kHz, lowest points of vout and n1 | `boxtune.post.thd` (FFT, checked against ngspice's fourier) |
 | noise | lpf_biquad | output noise from 10 Hz to 10 fc with fc at 1 and at 10 kHz | none |
-| settle | lpf_biquad | final value with en high, vout after en rises with fc at 10 and at 1 kHz, supply current with en low | `boxtune.post.settle settle` (time to stay within 1 %) |
+| settle | lpf_biquad | final value with en high, vout after en rises with fc at 10 and at 1 kHz, supply current with en low, vout after en falls at 10 kHz | `boxtune.post.settle settle` (time to stay within 1 %, and within 1 % of the en-high value from vss after en falls) |
 | powerup | lpf_biquad | vout after the supply ramps from 0 with en high, in 20 us and in 2 ms, fc at 10 kHz | `boxtune.post.settle powerup` |
 | look | lpf_biquad | fc, DC gain and offset at both ends of the range, for a quick look; no row uses it | none |
