@@ -188,3 +188,38 @@ Faults found while building
      - minor
      - The tune bench finds the ends at the pin from a DC sweep of the reference.
      - ``tests/test_benches.py`` (the sweep brackets both ends).
+
+Random fault draw
+-----------------
+
+A random fault draw, run outside CI on the schematic netlists of project commit 9854371, halved the width of drawn devices (the length of a resistor) and ran the tune bench at ``tt``, ``ss_cold`` and ``ff_hot``. A draw is a score and never a gate. Each of its survivors was applied again, one at a time, to a scratch copy of ``build/netlist/`` of the design after the enable work (the switch MES and the Miller ratio 1.6), and every bench of the sign-off configuration ran on the schematic at the three corners, with the rows' mismatch samples (runs: ``signoff sim signoff/biquad.toml BENCH --schematic`` for gm, look, tune, thd, noise, settle and powerup, against the same runs on the unchanged netlists). Every instance of the draw still exists; ``xmp0_4`` is now one of 10 units of MP0 (one of 9 then), and the enable inverters' PMOS is W 0.84 um, so its half is 0.42 um. On these schematic draws the unchanged block already misses the project's output offset bound in one sample (-46.6 mV, sample 9) and the noise row at every corner, so those two rows judge no fault here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by, or the row it stands under
+     - figures (unchanged, then with the fault; limit)
+   * - gm_ota ``xcc1_0``, CC1 at W 11.55 um
+     - ``draw:gm_ota.xcc1_0``
+     - every row holds: ``vsd_overshoot`` 3.48 to 17.92 % (25), ``tuning_linearity`` 5.49 to 7.75 % over the samples (10), ``tuning_linearity_corners`` 2.91 to 5.36 % (10), ``powerup_settling_fast`` 173.5 to 242.8 us (500)
+   * - gm_ota ``xmp0_4``, one of 10 MP0 units at W 3 um
+     - ``gm_prediction``
+     - 19.59 to 21.85 % at ``ss_cold`` (20); the unchanged block lies 0.41 % inside the row
+   * - gm_ota ``xmntail_0``, one of 4 tail units at W 4 um
+     - ``gm_prediction``
+     - 19.59 to 20.14 % at ``ss_cold`` (20); also ``thd_samples`` 0.51 to 0.93 % (1) and ``tuning_linearity`` 5.49 to 8.56 % (10)
+   * - lpf_biquad ``xc1_3``, one of 24 C1 units at W 7.85 um
+     - ``draw:lpf_biquad.xc1_3``
+     - C1 about 2 % low; ``tuning_linearity`` 5.49 to 5.94 % (10), ``thd_samples`` 0.51 to 0.56 % (1), ``tuning_high`` 15.59 to 15.91 kHz at ``ff_hot`` (at least 10)
+   * - lpf_biquad ``xc1_10``, the same in another unit
+     - ``draw:lpf_biquad.xc1_10``
+     - as ``xc1_3`` within 0.1 %, since the schematic holds no position
+   * - gm_ota ``xmip_0``, enable inverter PMOS at W 0.42 um
+     - ``draw:gm_ota.xmip_0``
+     - ``disable_time`` 0.5216 to 0.5230 us at ``ss_cold`` (5); every other row within 0.5 %
+   * - lpf_bias ``xmip_0``, enable inverter PMOS at W 0.42 um
+     - ``draw:lpf_bias.xmip_0``
+     - every row within 0.5 %, ``disable_time`` included; no bench measures how fast the supply current falls after ``en`` falls, which this inverter starts
+
+The enable inverters were static in every bench of the draw. The settle bench now also lowers ``en`` at the 10 kHz point and measures ``disable_us``, the time until ``vout`` is within 1 % of its en-high value from vss, under the project's stretch row ``disable_time`` (at most 5 us, 1 % of the enable row's 500 us) and its goal (lpf_biquad, section Enable and power-up). The draw's own run found two more faults caught outside the tune bench, which need no row and were not run again here: every unit of MP0 halved failed ``gm_prediction``, and ``xmnl_0`` halved voided the tune runs.

@@ -435,7 +435,9 @@ Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on t
 
 ``enable_settling`` and ``off_current`` hold at every corner. Ten mismatch samples at ``tt`` on the extracted block (runs: ``signoff sim signoff/biquad.toml settle --corner tt --samples 10`` and the same with ``powerup``, same work tree): the 10 kHz point settles in 127.6 to 184.4 us; at the 1 kHz point no sample is within 1 % of its final value by the end of the run; the supply with ``en`` low is 0.119 to 0.121 nA; the power-up ramps settle in 136.0 to 179.1 us (20 us) and 14.4 to 65.6 us (2 ms). The block starts from ``en`` low and from both ramps at every corner and in every sample at ``tt``, each time to the operating point with ``en`` high, so the state in which gmin and source stepping end at ``ss_cold`` is reached from none of these starts.
 
-**What sets the settling time.** After the edge ``vout`` stays near vss while the tuning current charges the gates of the copies: at ``tt`` it passes 5 % of its final value 57 us after the edge at the 10 kHz point and 447 us after it at the 1 kHz point, about ten times later at a tenth of the current. A Butterworth response with fc at 10 kHz needs 104.8 us to come within 1 % of a step (1048 us at 1 kHz, by the step response 1 - exp(-zeta w t)(cos w_d t + zeta / sqrt(1 - zeta^2) sin w_d t) with zeta = 1/sqrt(2)); the start (about 52 us, less the 5 us that the ideal response itself takes to reach 5 %) and the response add up to 157 us at 10 kHz, against 156.2 us from the bench. At the 1 kHz point the response alone is over the project's goal of 500 us, which therefore needs the filter nodes held near their final value while ``en`` is low; the block holds them at vss, and the goal stands in ``signoff/pending``. In the samples at 1 kHz the outputs still move toward their own offsets at the end of the run (sample 8: 0.244 V at 1.4 ms, 0.236 V at 1.5 ms, against 0.220 V from its operating point), so the offset of a sample is reached more slowly than the nominal output.
+**What sets the settling time.** After the edge ``vout`` stays near vss while the tuning current charges the gates of the copies: at ``tt`` it passes 5 % of its final value 57 us after the edge at the 10 kHz point and 447 us after it at the 1 kHz point, about ten times later at a tenth of the current. A Butterworth response with fc at 10 kHz needs 104.8 us to come within 1 % of a step (1048 us at 1 kHz, by the step response 1 - exp(-zeta w t)(cos w_d t + zeta / sqrt(1 - zeta^2) sin w_d t) with zeta = 1/sqrt(2)); the start (about 52 us, less the 5 us that the ideal response itself takes to reach 5 %) and the response add up to 157 us at 10 kHz, against 156.2 us from the bench. At the 1 kHz point the response alone, 1048 us, is twice the project's goal of 500 us. The block is not linear while its bias starts, so it can come in under that figure (893 us at ``tt`` on the schematic, run: ``signoff sim signoff/biquad.toml settle --schematic``), but not near the goal; holding the filter nodes near their final value while ``en`` is low, in place of vss, is the likely route to it. The goal stands in ``signoff/pending``. In the samples at 1 kHz the outputs still move toward their own offsets at the end of the run (sample 8: 0.244 V at 1.4 ms, 0.236 V at 1.5 ms, against 0.220 V from its operating point), so the offset of a sample is reached more slowly than the nominal output.
+
+**Disable.** Last, the settle bench starts once more from the en-high operating point at the 10 kHz point, lowers ``en`` at 2 us in 0.1 us and runs to 20 us in steps of 2 ns. ``disable_us`` is the time from the edge to the last entry of ``vout`` into the band of 1 % of its en-high value around vss, and the record's length after the edge when it never enters or when the search did not reach the point. The project's stretch row ``disable_time`` bounds it at 5 us, 1 % of the enable row's 500 us, and a goal gates it; it was added for the enable inverters, which every other bench sees only in a static state (section Random fault draw of the design review). On the extracted block (run: ``signoff run signoff/biquad.toml`` on the work tree of the commit that adds the row) it is 0.518, 0.556 and 0.473 us at ``tt``, ``ss_cold`` and ``ff_hot``. A second simulation of MEOUT alone (``nfet_01v8`` W 0.42 L 1, its gate stepped to 1.4 V in 0.1 us, discharging C2's 5.53 pF and the 0.5 pF load from 0.2453 V, ``tt``) takes 0.486 us against 0.484 us for the block on the schematic (run: ``signoff sim signoff/biquad.toml settle --schematic``): the fall is MEOUT's, and the inverter that drives its gate adds no visible delay.
 
 **Off current.** With ``en`` low the PMOS switch MES, gated by the inverted ``en``, opens the pin, and MEN holds the diodes' top ``vbc`` at vss; the source that feeds the pin rises out of its compliance and carries no current (review finding 19). The figure counts what the settle bench draws from vdd with the block disabled: the block's leakage and the source's current into the open pin, not the source's reference branch, which sits on its own supply. It is taken at the 10 kHz point from the second point of a DC sweep. Before the switch, MEN pulled the pin itself to vss, and the figure counted the tuning current, 60 to 88 nA. The first trial of the switch kept the Miller ratio 1.7, and its new draws put one sample at 10.34 % on ``tuning_linearity``; the ratio is now 1.6 (gm_ota, sections Compensation and Supply current).
 
