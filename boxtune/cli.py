@@ -64,14 +64,16 @@ def _sweep(args):
 
 
 def _crossings(args):
-    rows = crossings.run(args.sizing, args.design, args.jobs, args.only, args.netlist)
+    rows = crossings.read_rows(args.limits)
+    found, cpu = crossings.run(args.sizing, args.design, args.jobs, args.only, args.netlist)
     command = f"boxtune crossings {args.sizing}" + (f" --netlist {args.netlist}" if args.netlist else "")
-    text = crossings.report(rows, command, args.netlist)
+    text = crossings.report(found, rows, sizing.load(args.sizing), command, args.netlist, cpu)
     if args.out:
         Path(args.out).write_text(text)
     print(text, end="")
-    missed = [row for row in rows if row.misses]
-    print(f"boxtune crossings: {len(rows) - len(missed)} of {len(rows)} corners reach 1 and 10 kHz")
+    missed = [crossing for crossing in found if crossing.misses(rows)]
+    print(f"boxtune crossings: {len(found) - len(missed)} of {len(found)} corners and crossings hold every binding "
+          f"row; {cpu / 60:.1f} CPU minutes")
     return 0
 
 
@@ -125,7 +127,7 @@ def main(argv=None):
              ("--limits", "signoff/biquad.limits.toml")),
             ("sweep", _sweep, "DC sweep of the input common mode at the cold corners",
              ("--design", "designs/wurx_lpf.toml")),
-            ("crossings", _crossings, "the look bench at every corner and crossing, untied",
+            ("crossings", _crossings, "the tune, thd and settle benches at every corner and crossing, untied",
              ("--design", "designs/wurx_lpf.toml"))):
         step = commands.add_parser(name, help=text)
         step.add_argument("sizing")
@@ -134,6 +136,7 @@ def main(argv=None):
         step.set_defaults(run=run)
     step.add_argument("--only", nargs="*")
     step.add_argument("--netlist", help="an extracted netlist of lpf_biquad, from signoff extract")
+    step.add_argument("--limits", default="signoff/biquad.limits.toml")
     step.add_argument("-o", "--out")
     step = commands.add_parser("offset", help="threshold mismatch of gm_ota, one gate source at a time")
     step.add_argument("sizing")

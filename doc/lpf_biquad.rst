@@ -130,7 +130,7 @@ The look bench loads ``vout`` with 0.5 pF, feeds ``ibias`` from a PMOS mirror wh
      - 42.4 / 14.1
      - 0.183 / 5.97
 
-Each cell gives ibias,lo / ibias,hi. Both ends reach 1 and 10 kHz at every corner; ``doc/crossings.rst`` gives the same bench at every crossing, untied. The ibias column is the pin current, which the look bench's mirror sets 1.5 % below to 5 % above the sizing's ends. The supply column comes from the transient's operating point, whose source currents still carry capacitor currents of its last time step, 2 to 12 % of the supply at ibias,lo in checks made for the tune bench (``doc/design_review.rst``). The tune bench below sets the ends at the pin and takes the supply current from a DC solution. The DC gain error is set by the output conductance of OTA1 and the common-mode sensitivity of its output current, and is largest at ``ff_hot``.
+Each cell gives ibias,lo / ibias,hi. Both ends reach 1 and 10 kHz at every corner; the document Crossings gives the tune, thd and settle benches at every crossing, untied. The ibias column is the pin current, which the look bench's mirror sets 1.5 % below to 5 % above the sizing's ends. The supply column comes from the transient's operating point, whose source currents still carry capacitor currents of its last time step, 2 to 12 % of the supply at ibias,lo in checks made for the tune bench (``doc/design_review.rst``). The tune bench below sets the ends at the pin and takes the supply current from a DC solution. The DC gain error is set by the output conductance of OTA1 and the common-mode sensitivity of its output current, and is largest at ``ff_hot``.
 
 Tuning
 ------

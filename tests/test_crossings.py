@@ -9,9 +9,16 @@ SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
 DESIGN = ROOT / "designs" / "wurx_lpf.toml"
 
 
-def values(low, high):
-    return {"fc_lo_khz": low, "fc_hi_khz": high, "gain_lo_db": -0.3, "gain_hi_db": -0.2, "idd_lo_ua": 0.2,
-            "idd_hi_ua": 5.0}
+LOW_ROW = crossings.Row("tuning_low", "tune.fc_lo_khz", high=1.0)
+HIGH_ROW = crossings.Row("tuning_high", "tune.fc_hi_khz", low=10.0)
+GAIN_ROW = crossings.Row("dc_gain", "tune.gain_db", low=-0.5, high=0.5)
+NOTCH_ROW = crossings.Row("notch_depth", "tune.notch_db", low=40.0, stretch=True)
+ROWS = [LOW_ROW, HIGH_ROW, GAIN_ROW, NOTCH_ROW]
+
+
+def case(name, low=0.5, high=17.0, gain=(-0.3, -0.2), notch=(60.0,)):
+    return crossings.Crossing(name, {"tune.fc_lo_khz": [low], "tune.fc_hi_khz": [high], "tune.gain_db": list(gain),
+                                     "tune.notch_db": list(notch)})
 
 
 @pytest.mark.parametrize("low, high, misses", [
@@ -21,18 +28,113 @@ def values(low, high):
     (1.001, 9.99, ["tuning_low", "tuning_high"]),
 ])
 def test_misses_just_past_each_limit(low, high, misses):
-    assert crossings.Crossing("sf_cold_hl", values(low, high)).misses == misses
+    assert case("sf_cold_hl", low, high).misses(ROWS) == misses
 
 
-def test_report_names_the_run_and_every_miss():
-    rows = [crossings.Crossing("tt", values(0.5, 17.0)), crossings.Crossing("fs_hot_lh", values(0.3, 9.5))]
-    text = crossings.report(rows, "boxtune crossings SIZING", "build/extracted/lpf_biquad.spice")
+@pytest.mark.parametrize("gain, missed", [((-0.499, 0.2), False), ((-0.501, 0.2), True), ((0.2, 0.501), True),
+                                          ((0.501, 0.2), True), ((-0.2, 0.499), False)])
+def test_a_row_with_two_limits_judges_every_value(gain, missed):
+    assert ("dc_gain" in case("tt", gain=gain).misses(ROWS)) == missed
+
+
+def test_a_stretch_row_past_its_limit_is_no_miss():
+    assert case("tt", notch=(39.0,)).misses(ROWS) == []
+
+
+@pytest.mark.parametrize("values, worst", [([0.4, 0.9], 0.9), ([0.9, 0.4], 0.9)])
+def test_the_worst_value_of_a_row_with_a_max_in_both_orders(values, worst):
+    assert LOW_ROW.worst(values) == worst
+
+
+@pytest.mark.parametrize("values, worst", [([12.0, 10.5], 10.5), ([10.5, 12.0], 10.5)])
+def test_the_worst_value_of_a_row_with_a_min_in_both_orders(values, worst):
+    assert HIGH_ROW.worst(values) == worst
+
+
+@pytest.mark.parametrize("values, worst", [([-0.3, 0.45], 0.45), ([0.45, -0.3], 0.45), ([-0.46, 0.45], -0.46)])
+def test_the_worst_value_of_a_row_with_two_limits_is_the_nearest_to_either(values, worst):
+    assert GAIN_ROW.worst(values) == worst
+
+
+def test_no_value_to_judge_is_refused():
+    with pytest.raises(crossings.CrossingError, match="no value"):
+        LOW_ROW.worst([])
+    with pytest.raises(crossings.CrossingError, match="holds no value of tune.fc_lo_khz"):
+        crossings.Crossing("tt", {}).misses(ROWS)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_nearest_crossing_to_each_limit_in_both_orders(order):
+    cases = {"a": case("a", low=0.9, high=17.0), "b": case("b", low=0.5, high=10.2)}
+    found = {row.name: (name, margin) for row, name, _, margin in crossings.nearest([cases[key] for key in order],
+                                                                                     ROWS)}
+    assert found["tuning_low"] == ("a", pytest.approx(0.1))
+    assert found["tuning_high"] == ("b", pytest.approx(0.2))
+
+
+def test_rows_of_the_specification():
+    rows = {row.name: row for row in crossings.read_rows(ROOT / "signoff" / "biquad.limits.toml")}
+    # the mismatch row of the law runs with samples, which the crossings do not
+    assert {"tuning_low", "tuning_high", "tuning_linearity_corners", "dc_gain", "thd", "supply_current",
+            "enable_settling"} <= set(rows) and "tuning_linearity" not in rows
+    assert rows["tuning_high"].low == 10.0 and rows["tuning_high"].high is None
+    assert rows["off_current"].stretch and not rows["enable_settling"].stretch
+
+
+def test_missing_garbled_or_limitless_rows_are_refused(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="no rows"):
+        crossings.read_rows(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = 1\n")
+    with pytest.raises(crossings.CrossingError, match="no rows"):
+        crossings.read_rows(tmp_path / "garbled.toml")
+    (tmp_path / "open.toml").write_text('[[spec]]\nname = "thd"\nfigure = "thd.thd_pct"\n')
+    with pytest.raises(crossings.CrossingError, match="has no limit"):
+        crossings.read_rows(tmp_path / "open.toml")
+    (tmp_path / "other.toml").write_text('[[spec]]\nname = "noise"\nfigure = "noise.out_uvrms"\nmax = 1.0\n')
+    with pytest.raises(crossings.CrossingError, match="holds no row"):
+        crossings.read_rows(tmp_path / "other.toml")
+
+
+def full_case(name, low=0.5):
+    values = {"tune.fc_lo_khz": [low], "tune.fc_hi_khz": [17.0], "tune.ibias_1khz_na": [6.6],
+              "tune.ibias_10khz_na": [67.4], "tune.linearity_pct": [2.9], "tune.gain_db": [-0.27, -0.23],
+              "tune.idd_ua": [0.27, 2.76], "tune.notch_db": [62.0], "thd.thd_pct": [0.36, 0.27],
+              "settle.settle_us": [131.5], "settle.settle_1khz_us": [893.2], "settle.idd_off_na": [0.12],
+              "settle.disable_us": [0.48]}
+    return crossings.Crossing(name, values)
+
+
+def test_report_names_the_run_its_cpu_time_and_every_miss():
+    committed = sizing.load(SIZING)
+    rows = crossings.read_rows(ROOT / "signoff" / "biquad.limits.toml")
+    text = crossings.report([full_case("tt"), full_case("fs_hot_lh", low=1.2)], rows, committed,
+                            "boxtune crossings SIZING", "build/extracted/lpf_biquad.spice", cpu=1234.0)
     assert text.splitlines()[0] == ".. generated by boxtune crossings; do not edit"
     assert "``boxtune crossings SIZING``" in text and "build/extracted/lpf_biquad.spice" in text
-    assert text.count("     - none") == 1 and "     - tuning_high" in text
+    assert "20.6 CPU minutes" in text
+    assert text.count("     - none") == 1 and "     - tuning_low" in text
+    assert "Misses: ``tuning_low`` at ``fs_hot_lh``" in text
 
 
-def test_missing_or_wrong_netlist_and_unknown_corner_fail(tmp_path):
+def test_report_refuses_a_crossing_without_a_figure():
+    committed = sizing.load(SIZING)
+    rows = crossings.read_rows(ROOT / "signoff" / "biquad.limits.toml")
+    broken = full_case("tt")
+    del broken.values["settle.disable_us"]
+    with pytest.raises(crossings.CrossingError, match="settle.disable_us"):
+        crossings.report([broken], rows, committed, "boxtune crossings SIZING")
+
+
+def test_a_log_without_the_bench_figures_is_refused(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="tune in"):
+        crossings.figures("tune", tmp_path, "fc_lo_khz = 0.5\n")
+    with pytest.raises(crossings.CrossingError, match="settle in"):
+        crossings.figures("settle", tmp_path, "idd_off_na = 0.1\n")
+    with pytest.raises(crossings.CrossingError, match="no bench nobench"):
+        crossings.figures("nobench", tmp_path, "")
+
+
+def test_missing_or_wrong_netlist_unknown_corner_and_bench_fail(tmp_path):
     with pytest.raises(crossings.CrossingError, match="missing"):
         crossings.run(SIZING, DESIGN, names=["tt"], netlist=tmp_path / "lpf_biquad.spice")
     (tmp_path / "other.spice").write_text(".subckt gm_ota a b\n.ends gm_ota\n")
@@ -40,23 +142,36 @@ def test_missing_or_wrong_netlist_and_unknown_corner_fail(tmp_path):
         crossings.run(SIZING, DESIGN, names=["tt"], netlist=tmp_path / "other.spice")
     with pytest.raises(crossings.CrossingError, match="nokit_cold"):
         crossings.run(SIZING, DESIGN, names=["nokit_cold"])
+    with pytest.raises(crossings.CrossingError, match="no bench look"):
+        crossings.run(SIZING, DESIGN, names=["tt"], benches=("look",))
 
 
-def test_typical_corner_on_the_schematic_reaches_the_band():
-    (row,) = crossings.run(SIZING, DESIGN, names=["tt"])
-    assert row.misses == []
-    assert -0.5 < row.values["gain_lo_db"] < 0 and -0.5 < row.values["gain_hi_db"] < 0
+def test_typical_corner_on_the_schematic_holds_every_row(tmp_path):
+    rows = crossings.read_rows(ROOT / "signoff" / "biquad.limits.toml")
+    (row,), cpu = crossings.run(SIZING, DESIGN, jobs=3, names=["tt"], out=tmp_path)
+    assert row.misses(rows) == [] and cpu > 0
+    assert all(-0.5 < value < 0 for value in row.values["tune.gain_db"])
 
 
-@pytest.mark.parametrize("name, limit, edge", [
-    ("sf_cold_hl", "tuning_low", "fc_lo_khz"),
-    ("fs_hot_lh", "tuning_high", "fc_hi_khz"),
-])
-def test_crossings_that_bound_the_range_reach_the_band(name, limit, edge):
-    # sf_cold_hl missed 1 kHz at ibias,lo before the low-end margin was widened
-    (row,) = crossings.run(SIZING, DESIGN, names=[name])
-    assert limit not in row.misses, f"{name}: {edge} = {row.values[edge]}"
-    assert row.misses == []
+# the crossing nearest each binding row's limit in the study on the extracted block (Crossings, section Nearest each
+# limit), kept on the schematic
+
+BOUNDS = [
+    ("sf_cold_hl", "tune", ["tuning_low"]),
+    ("fs_hot_lh", "tune", ["tuning_high", "dc_gain", "supply_current"]),
+    ("sf_hot_hl", "tune", ["tuning_linearity_corners"]),
+    ("sf_cold_hl", "thd", ["thd"]),
+    ("ff_hot_hl", "settle", ["enable_settling"]),
+]
+
+
+@pytest.mark.parametrize("name, bench, judged", BOUNDS)
+def test_crossings_nearest_each_limit_hold_it(tmp_path, name, bench, judged):
+    rows = {row.name: row for row in crossings.read_rows(ROOT / "signoff" / "biquad.limits.toml")}
+    (found,), _ = crossings.run(SIZING, DESIGN, names=[name], benches=(bench,), out=tmp_path)
+    for row in judged:
+        worst = found.worst(rows[row])
+        assert rows[row].margin(worst) >= 0, f"{row} at {name}: {worst}"
 
 
 # the tune deck at the hot crossing that needs the most tuning current, about 20 s
