@@ -91,36 +91,42 @@ def settle_us(time, value, vfinal, t_enable, scale=None, never=NEVER_US):
     return (instant - t_enable) * 1e6
 
 
+def unreached(bench, cutoffs, point, figure, value):
+    """Whether the search left the band point more than its tolerance from its frequency; says what stands instead."""
+    if abs(cutoffs[point] / point - 1.0) <= BAND_TOLERANCE:
+        return False
+    print(f"boxtune post {bench}: the cut-off is {cutoffs[point]:.4g} kHz, not {point:g} kHz, so {figure} is "
+          f"{value:g}", file=sys.stderr)
+    return True
+
+
 def figures(folder, log_text, bench):
     cases = CASES[bench]
+    fall = render.SETTLE["fall"]
     cutoffs = read_cutoffs(log_text, bench)
-    found = read_log(log_text, [name for case in cases for name in case[2:4]])
+    names = [name for case in cases for name in case[2:4]]
+    found = read_log(log_text, names + ([fall["vhigh"], fall["start"]] if bench == "settle" else []))
     lines = []
     for figure, record, vfinal, start, point in cases:
         time, vout = read_record(folder / record)
-        if abs(cutoffs[point] / point - 1.0) > BAND_TOLERANCE:
-            # a block that does not reach the point has no final value there to settle to
-            print(f"boxtune post {bench}: the cut-off is {cutoffs[point]:.4g} kHz, not {point:g} kHz, so {figure} is "
-                  f"{NEVER_US:g}", file=sys.stderr)
+        # a block that does not reach the point has no final value there to settle to
+        if unreached(bench, cutoffs, point, figure, NEVER_US):
             lines.append((figure, NEVER_US))
             continue
         lines.append((figure, settle_us(time, vout, found[vfinal], found[start])))
     if bench == "settle":
-        lines.append(disable_line(folder, log_text, cutoffs))
+        lines.append(disable_line(folder, found, cutoffs))
     return lines
 
 
-def disable_line(folder, log_text, cutoffs):
+def disable_line(folder, found, cutoffs):
     """Time from the falling edge of en to the last entry of vout into the band of 1 % of the en-high value around
     vss, at the 10 kHz point; the record's length after the edge when it never enters, or when the block did not
     reach the point."""
     fall = render.SETTLE["fall"]
-    found = read_log(log_text, [fall["vhigh"], fall["start"]])
     time, vout = read_record(folder / fall["record"])
     never = (time[-1] - found[fall["start"]]) * 1e6
-    if abs(cutoffs[fall["khz"]] / fall["khz"] - 1.0) > BAND_TOLERANCE:
-        print(f"boxtune post settle: the cut-off is {cutoffs[fall['khz']]:.4g} kHz, not {fall['khz']:g} kHz, so "
-              f"{fall['figure']} is {never:g}", file=sys.stderr)
+    if unreached("settle", cutoffs, fall["khz"], fall["figure"], never):
         return fall["figure"], never
     return fall["figure"], settle_us(time, vout, 0.0, found[fall["start"]], scale=found[fall["vhigh"]], never=never)
 
