@@ -114,8 +114,13 @@ def _band_bench(name, committed, sizing_path, **values):
         ln_hi=f"{math.log(high):.8g}", sweep=TUNE_SWEEP, **targets, **TUNE, **values)
 
 
+# the AC sweep of vout at each band end, which the tune deck writes out for the datasheet
+RESPONSES = tuple({"tag": tag, "khz": f"{value / 1e3:g}", "record": f"response_{tag}.txt"}
+                  for tag, value in TUNE_TARGETS_HZ)
+
+
 def tune_text(committed, sizing_path):
-    return _band_bench("tune", committed, sizing_path)
+    return _band_bench("tune", committed, sizing_path, responses=RESPONSES)
 
 
 # thd bench: the sine runs for a whole number of periods; the post script takes the last window, and the one

@@ -132,9 +132,15 @@ def test_tune_searches_both_band_ends_with_a_fixed_count(tune_deck):
     assert re.search(rf"^repeat {render.TUNE['interior'] + 2}$", tune_deck, re.M)
     assert "optran 0 0 0 20u 5m 0" in tune_deck
 
-    # the two range ends, one step of each search and one band point
-    assert tune_deck.count("ac dec 100 1 10meg\n") == 5
+    # the two range ends, one step of each search and one band point, and the two written responses
+    assert tune_deck.count("ac dec 100 1 10meg\n") == 7
     assert tune_deck.count("meas ac g10 find gain at=10\n") == 5
+
+
+def test_tune_writes_the_response_at_both_band_ends_after_every_print(tune_deck):
+    records = re.findall(r"^alter vlx dc = \$lx_(\w+)\nac dec 100 1 10meg\nwrdata (\S+) v\(vout\)$", tune_deck, re.M)
+    assert records == [("1k", "response_1k.txt"), ("10k", "response_10k.txt")]
+    assert tune_deck.index("wrdata response_1k.txt") > tune_deck.rindex("print ")
 
 
 @pytest.fixture(scope="module")

@@ -56,5 +56,12 @@ alter vlx dc = $lx_10k
 op
 let state_offset_mv = (v(vout) - v(vin)) * 1e3
 print state_offset_mv
+{%- for response in responses %}
+
+* vout at the {{ response.khz }} kHz point, real and imaginary, for the datasheet
+alter vlx dc = $lx_{{ response.tag }}
+ac dec {{ per_decade }} {{ start_hz }} {{ stop_hz }}
+wrdata {{ response.record }} v(vout)
+{%- endfor %}
 .endc
 .end
