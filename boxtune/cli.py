@@ -94,6 +94,19 @@ def _layout(args):
     return 0
 
 
+def _datasheet(args):
+    from . import datasheet
+    try:
+        out, lines, pictures = datasheet.build(args.signoff, args.config, args.crossings, args.block, args.sizing, args.out)
+    except datasheet.DatasheetError as error:
+        print(f"boxtune datasheet: {error}", file=sys.stderr)
+        return 1
+    unmet = [line.row.name for line in lines if line.status != "met"]
+    print(f"boxtune datasheet: wrote {out} and {len(pictures)} pictures; {len(lines) - len(unmet)} of {len(lines)} "
+          f"rows met" + (f", not {', '.join(unmet)}" if unmet else ""))
+    return 0
+
+
 def _errors():
     from . import layout
     return (kit.KitError, sizing.DesignError, relations.ClosureError, spice.SpiceError, loops.LoopError,
@@ -147,6 +160,14 @@ def main(argv=None):
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/layout")
     step.set_defaults(run=_layout)
+    step = commands.add_parser("datasheet", help="the datasheet of lpf_biquad from the sign-off run")
+    step.add_argument("--signoff", default="build/signoff/biquad", help="the folder of the sign-off run")
+    step.add_argument("--config", default="signoff/biquad.toml")
+    step.add_argument("--crossings", default="doc/crossings.rst")
+    step.add_argument("--block", default="doc/lpf_biquad.rst")
+    step.add_argument("--sizing", default="designs/wurx_lpf.sizing.toml")
+    step.add_argument("-o", "--out", default="doc/datasheet.rst")
+    step.set_defaults(run=_datasheet)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

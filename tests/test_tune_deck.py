@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from boxtune import crossings, relations, render, sizing, spice
+from boxtune import crossings, datasheet, relations, render, sizing, spice
 from boxtune.post import tune
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,13 +11,20 @@ SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
 
 
 @pytest.fixture(scope="module")
-def log(tmp_path_factory):
-    """The tune deck on the schematic at the typical corner."""
+def folder(tmp_path_factory):
+    """The run folder of the tune deck on the schematic at the typical corner."""
     committed = sizing.load(SIZING)
     cells = render.lpf_biquad(committed, SIZING)
     corner = relations.Corner("tt", "tt", 1.40, 27)
     text = crossings.deck(cells, render.tune_text(committed, SIZING), corner)
-    return spice.run(text, tmp_path_factory.mktemp("tune") / "tt")
+    path = tmp_path_factory.mktemp("tune") / "tt"
+    spice.run(text, path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def log(folder):
+    return (folder / "deck.log").read_text()
 
 
 def test_band_reaches_both_ends_within_the_search_tolerance(log):
@@ -48,6 +56,15 @@ def test_figures_of_every_band_point(log):
 def test_the_law_and_the_state_check(log):
     ((name, value),) = tune.figures(tune.read_band(log))
     assert name == "linearity_pct" and 0 < value < 10
+
+
+def test_written_responses_fall_3_db_at_the_printed_band_ends(folder, log):
+    fc = tune.read_band(log)["fc_khz"]
+    for response, khz in zip(render.RESPONSES, (fc[0], fc[-1])):
+        hz, vout = datasheet.read_response(folder / response["record"])
+        gain = 20 * np.log10(np.abs(vout))
+        assert datasheet.cutoff_hz(hz, gain, float(render.TUNE["gain_hz"])) == pytest.approx(
+            khz * 1e3, rel=datasheet.RESPONSE_AGREES)
 
 
 def test_a_target_outside_the_range_leaves_the_nearer_end_and_fails_the_law(tmp_path):
