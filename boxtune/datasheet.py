@@ -1,5 +1,6 @@
 import csv
 import hashlib
+import io
 import json
 import math
 import re
@@ -602,10 +603,24 @@ def _figure(size=(4.8, 3.2)):
     return plt, plt.figure(figsize=size, dpi=100)
 
 
+def _plain(*scales):
+    """Tick labels of log axes as plain numbers."""
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
+    for scale in scales:
+        scale.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+        scale.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        scale.set_minor_formatter(NullFormatter())
+
+
 def _save(plt, figure, path):
+    from PIL import Image
     figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    drawn = io.BytesIO()
+    figure.savefig(drawn, format="png", dpi=100)
     plt.close(figure)
+
+    # a palette of 64 colours keeps a picture at about a quarter of its size, small enough to commit
+    Image.open(drawn).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
@@ -624,6 +639,7 @@ def draw_law(laws, span, path):
         axes.plot(span, law.ends_khz, "s", color=colour, markerfacecolor="none", markersize=4)
     axes.set_xscale("log")
     axes.set_yscale("log")
+    _plain(axes.xaxis, axes.yaxis)
     axes.set_xlabel("ibias (nA)")
     axes.set_ylabel("fc (kHz)")
     axes.set_title("cut-off against tuning current, law and band of 10 %")
@@ -670,21 +686,26 @@ def draw_harmonics(found, hz, path):
 
 
 def draw_enable(found, path):
-    plt, figure = _figure((6.4, 3.0))
+    plt, figure = _figure((6.4, 4.4))
     points = render.SETTLE["points"]
     for column, point in enumerate(points):
-        axes = figure.add_subplot(1, len(points), column + 1)
+        whole = figure.add_subplot(2, len(points), column + 1)
+        near = figure.add_subplot(2, len(points), len(points) + column + 1, sharex=whole)
         for (corner, records), colour in zip(found.items(), COLOURS):
             after, vout, vfinal, settled = records[point["tag"]]
-            axes.plot(after, vout, color=colour, label=f"{corner}, {number(settled)} us")
-            axes.axhspan(vfinal * (1 - settle.BAND), vfinal * (1 + settle.BAND), color=colour, alpha=0.15,
-                         linewidth=0)
-        axes.set_xlim(-20, after[-1])
-        axes.set_xlabel("time after en rises (us)")
-        axes.set_ylabel("vout (mV)")
-        axes.set_title(f"fc {point['khz']} kHz, band of 1 %")
-        axes.grid(True, linewidth=0.3)
-        axes.legend(title="corner, settling", title_fontsize=6.5)
+            words = "not settled in the run" if settled >= settle.NEVER_US else f"{number(settled)} us"
+            whole.plot(after, vout, color=colour, label=f"{corner}, {words}")
+            near.plot(after, 100 * (vout / vfinal - 1), color=colour)
+        near.axhspan(-100 * settle.BAND, 100 * settle.BAND, color="grey", alpha=0.2, linewidth=0)
+        near.set_ylim(-5, 5)
+        whole.set_xlim(-20, after[-1])
+        whole.set_ylabel("vout (mV)")
+        whole.set_title(f"fc {point['khz']} kHz")
+        whole.legend(title="corner, settling", title_fontsize=6.5)
+        near.set_xlabel("time after en rises (us)")
+        near.set_ylabel("from the final value (%)")
+        for axes in (whole, near):
+            axes.grid(True, linewidth=0.3)
     _save(plt, figure, path)
 
 
@@ -698,6 +719,7 @@ def draw_samples(laws, corner_law, path):
     ratios = [fc * 1e3 / ibias for fc, ibias in zip(corner_law.fc_khz, corner_law.ibias_na)]
     axes.plot(corner_law.ibias_na, ratios, "-o", color="black", markersize=3, label="tt without mismatch")
     axes.set_xscale("log")
+    _plain(axes.xaxis)
     axes.set_xlabel("ibias (nA)")
     axes.set_ylabel("fc / ibias (Hz/nA)")
     axes.set_title(f"fc / ibias over the band in {len(laws)} mismatch samples at tt")

@@ -14,7 +14,7 @@ Run the tests:
 
     python3 -m pytest -q
 
-The datasheet of the block, "lpf_biquad datasheet" in the doc folder, is generated with its pictures from the last sign-off run, and names the signoff version and the commit of that run. Commit first, since the step refuses a work tree with changes, then remake it with:
+The datasheet of the block, "lpf_biquad datasheet" in the doc folder, is generated with its pictures from the last sign-off run, and names the signoff version and the commit of that run. The step refuses a work tree with uncommitted changes and a run whose input files have changed since, so commit and build first, then remake it with:
 
     signoff run signoff/biquad.toml && python3 -m boxtune.cli datasheet
 
