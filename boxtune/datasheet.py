@@ -118,8 +118,9 @@ class Line:
 
 
 def number(value):
-    """Four significant digits, never in exponent form."""
-    return np.format_float_positional(value, precision=4, unique=False, fractional=False, trim="-")
+    """Four significant digits, or the whole number where it has more, never in exponent form."""
+    digits = math.floor(math.log10(abs(value))) + 1 if value else 1
+    return np.format_float_positional(value, precision=max(4, digits), unique=False, fractional=False, trim="-")
 
 
 def _number(text, what):
@@ -804,6 +805,8 @@ def document(lines, corners, ports, run, span, pictures, names):
     if own:
         out += ["The configuration of the sign-off adds rows of the project's own, with the same columns.", ""]
         out += table(own, corners)
+    out += [f"A settling time of {settle.NEVER_US:g} us stands for an output that is not within its band by the end "
+            "of the run.", ""]
     missing = [line for line in lines if line.worst is None]
     if missing:
         out += ["The run gave no figure for these rows.", ""]
@@ -862,7 +865,8 @@ def build(run=RUN, config=CONFIG, crossings=CROSSINGS, block=BLOCK, sizing_path=
     corner = "tt" if "tt" in laws else corners[0]
     draw_samples(samples, laws[corner], pictures["samples"])
 
-    names = {"corners": ", ".join(corners), "samples": len(samples)}
+    names = {"corners": " and ".join([", ".join(corners[:-1]), corners[-1]] if len(corners) > 1 else corners),
+             "samples": len(samples)}
     relative = {key: path.relative_to(out.parent).as_posix() for key, path in pictures.items()}
     text = document(lines, corners, ports, Run(commit, study, report.version, report.verdict), span, relative,
                     names)

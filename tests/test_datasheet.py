@@ -87,6 +87,12 @@ def test_each_cell_names_its_run():
     assert table["notch_depth"]["row"] == "notch_depth (stretch)"
 
 
+@pytest.mark.parametrize("value, text", [(0.5600668, "0.5601"), (-0.330714, "-0.3307"), (1500.0, "1500"),
+                                         (47348.959125, "47349"), (0.0763812, "0.07638"), (0.0, "0")])
+def test_figures_keep_four_digits_or_every_whole_one(value, text):
+    assert datasheet.number(value) == text
+
+
 @pytest.mark.parametrize("row, inside, past", [(MAX, 1.0, 1.0001), (MIN, 1.0, 0.9999), (RANGE, 0.5, 0.5001),
                                                (RANGE, -0.5, -0.5001)])
 def test_a_figure_just_past_a_limit_is_not_met(row, inside, past):
