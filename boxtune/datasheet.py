@@ -32,8 +32,6 @@ PRINTED = 1e-5
 # the cut-off of an AC record against the one that the deck measured on the same sweep
 RESPONSE_AGREES = 1e-3
 
-BAND_TAGS = tuple(tag for tag, _ in render.TUNE_TARGETS_HZ)
-
 
 class DatasheetError(RuntimeError):
     pass
@@ -289,7 +287,7 @@ def _judged(report, row):
 
 
 def judge(rows, corners, values, report, nearest):
-    """A line of the table for every row of the specification, each checked against the report."""
+    """A line of the table for every row of the configuration, each checked against the report."""
     lines = []
     for row in rows:
         found = values.get(row.name, [])
@@ -667,8 +665,9 @@ def draw_response(found, path):
     _save(plt, figure, path)
 
 
-def draw_harmonics(found, hz, path):
+def draw_harmonics(found, sine, path):
     plt, figure = _figure()
+    hz = float(sine["hz"])
     axes = figure.add_subplot()
     orders = np.arange(2, thd.HARMONICS + 1)
     width = 0.8 / len(found)
@@ -680,7 +679,8 @@ def draw_harmonics(found, hz, path):
     axes.set_ylim(floor, 0)
     axes.set_xlabel(f"harmonic of {hz:g} Hz")
     axes.set_ylabel("level under the fundamental (dB)")
-    axes.set_title(f"harmonics of a 200 mV peak-to-peak sine at {hz:g} Hz, fc 1 kHz")
+    axes.set_title(f"harmonics of a {2e3 * render.THD['amplitude_v']:g} mV peak-to-peak sine at {hz:g} Hz, "
+                   f"fc {sine['fc_khz']} kHz")
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend()
     _save(plt, figure, path)
@@ -860,7 +860,7 @@ def build(run=RUN, config=CONFIG, crossings=CROSSINGS, block=BLOCK, sizing_path=
     pictures = {key: folder / f"{key}.png" for key in ("law", "response", "harmonics", "enable", "samples")}
     draw_law(laws, span, pictures["law"])
     draw_response(found_responses, pictures["response"])
-    draw_harmonics(found_harmonics, float(render.sines()[0]["hz"]), pictures["harmonics"])
+    draw_harmonics(found_harmonics, render.sines()[0], pictures["harmonics"])
     draw_enable(found_enable, pictures["enable"])
     corner = "tt" if "tt" in laws else corners[0]
     draw_samples(samples, laws[corner], pictures["samples"])
