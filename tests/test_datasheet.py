@@ -379,3 +379,21 @@ def test_the_run_is_named_only_from_a_clean_tree_whose_inputs_it_read(tmp_path):
     git(tmp_path, "commit", "-q", "-am", "second")
     with pytest.raises(datasheet.DatasheetError, match="another form"):
         datasheet.provenance(report, Path("doc/crossings.rst"), outputs, tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="the report lists no hash of the configuration or of signoff/pending, so a "
+                                       "change to either committed after the run goes unseen and the later commit "
+                                       "is named")
+def test_a_pending_list_changed_after_the_run_is_refused(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "crossings.rst").write_text("study\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("biquad:goals:area    not met\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "run")
+    report = datasheet.Report(tmp_path / "report.json", "1.6c", "OPEN", {}, {}, [], {})
+    (tmp_path / "signoff" / "pending").write_text("")
+    git(tmp_path, "commit", "-q", "-am", "after the run")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.provenance(report, Path("doc/crossings.rst"), set(), tmp_path)
