@@ -103,7 +103,7 @@ def _datasheet(args):
         return 1
     unmet = [line.row.name for line in lines if line.status != "met"]
     print(f"boxtune datasheet: wrote {out} and {len(pictures)} pictures; {len(lines) - len(unmet)} of {len(lines)} "
-          f"rows met" + (f", not {', '.join(unmet)}" if unmet else ""))
+          f"rows met at every corner, sample and crossing" + (f", not {', '.join(unmet)}" if unmet else ""))
     return 0
 
 
