@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import render, sizing, spice
+from . import crossings, render, sizing, spice
 from .post import PostError, settle, thd, tune
 
 RUN = Path("build/signoff/biquad")
@@ -38,21 +38,10 @@ class DatasheetError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    low: float = None
-    high: float = None
+class Row(crossings.Row):
     unit: str = ""
-    stretch: bool = False
     samples: int = 0
     specified: bool = True
-
-    def margin(self, value):
-        """How far value lies inside the nearer limit, in the row's unit; negative past it."""
-        margins = [value - self.low] if self.low is not None else []
-        margins += [self.high - value] if self.high is not None else []
-        return min(margins)
 
     def worst(self, found):
         """The (value, where) nearest a limit or farthest past one."""
@@ -158,8 +147,8 @@ def _rows(path, specified, taken):
         if bars == [None, None]:
             raise DatasheetError(f"the row {name} of {path} has no limit")
         low, high = [None if bar is None else _number(bar, f"a limit of {name} in {path}") for bar in bars]
-        rows.append(Row(name, figure, low, high, spec.get("unit", ""), bool(spec.get("stretch", False)),
-                        int(spec.get("samples", 0)), specified))
+        rows.append(Row(name, figure, low, high, stretch=bool(spec.get("stretch", False)), unit=spec.get("unit", ""),
+                        samples=int(spec.get("samples", 0)), specified=specified))
     corners = [corner.get("name") for corner in data.get("corner", [])]
     included = data.get("include", [])
     return rows, corners, [included] if isinstance(included, str) else included
@@ -731,20 +720,21 @@ def draw_samples(laws, corner_law, path):
 
 # provenance
 
-def _git(*words, root="."):
+def _git(*words, root=".", raw=False):
     try:
         done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise DatasheetError(f"git {' '.join(words)} did not run: {error}") from None
     if done.returncode != 0:
         raise DatasheetError(f"git {' '.join(words)} failed: {done.stderr.strip()[:200]}")
-    return done.stdout.strip()
+    # porcelain lines begin with a space, which a strip would take from the first one
+    return done.stdout if raw else done.stdout.strip()
 
 
 def provenance(report, crossings, outputs, root="."):
     """The commit that made the run and the one that last wrote the crossings study. Fails when the work tree has
     changes beside the datasheet's own files, or when a file that the run read has changed since."""
-    changed = [line[3:] for line in _git("status", "--porcelain", "--untracked-files=no", root=root).split("\n")
+    changed = [line[3:] for line in _git("status", "--porcelain", "--untracked-files=no", root=root, raw=True).split("\n")
                if line.strip()]
     changed = [name for name in changed if Path(name) not in outputs and Path(name).parent not in outputs]
     if changed:

@@ -374,7 +374,7 @@ def test_the_run_is_named_only_from_a_clean_tree_whose_inputs_it_read(tmp_path):
     git(tmp_path, "add", "doc")
     assert datasheet.provenance(report, Path("doc/crossings.rst"), outputs, tmp_path)[0] == head
     (tmp_path / "deck.sp").write_text("* another deck\n")
-    with pytest.raises(datasheet.DatasheetError, match="uncommitted changes"):
+    with pytest.raises(datasheet.DatasheetError, match=r"uncommitted changes \(deck\.sp\)"):
         datasheet.provenance(report, Path("doc/crossings.rst"), outputs, tmp_path)
     git(tmp_path, "commit", "-q", "-am", "second")
     with pytest.raises(datasheet.DatasheetError, match="another form"):
