@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import crossings, kit, loops, offset, relations, render, sizing, spice, sweep
+from . import contributions, crossings, kit, loops, noise, offset, relations, render, sizing, spice, sweep
 
 
 def _kit(args):
@@ -87,6 +87,19 @@ def _offset(args):
     return 0
 
 
+def _noise(args):
+    rows = contributions.run(args.sizing, args.design, args.limits, args.kit, args.corners, args.jobs, args.out)
+    out = Path(args.out) / "report.md"
+    out.write_text(contributions.report(args.sizing, rows))
+    for corner, measured, predicted in rows:
+        print("boxtune noise: " + corner.name + ": " + ", ".join(
+            f"{point.tag}Hz point {point.rms():.1f} uVrms ({point.rms(kind='thermal'):.1f} thermal, "
+            f"{point.rms(kind='flicker'):.1f} flicker), predicted {model.rms():.1f}"
+            for point, model in zip(measured, predicted)))
+    print(f"boxtune noise: wrote {out}")
+    return 0
+
+
 def _layout(args):
     from . import layout
     layout.run(args.sizing, args.out)
@@ -110,7 +123,8 @@ def _datasheet(args):
 def _errors():
     from . import layout
     return (kit.KitError, sizing.DesignError, relations.ClosureError, spice.SpiceError, loops.LoopError,
-            sweep.SweepError, layout.LayoutError, crossings.CrossingError, offset.OffsetError)
+            sweep.SweepError, layout.LayoutError, crossings.CrossingError, offset.OffsetError,
+            contributions.ContributionError, noise.NoiseError)
 
 
 def main(argv=None):
@@ -156,6 +170,15 @@ def main(argv=None):
     step.add_argument("--limits", default="signoff/biquad.limits.toml")
     step.add_argument("-o", "--out", default="build/offset")
     step.set_defaults(run=_offset)
+    step = commands.add_parser("noise", help="output noise of each device group on the schematic, beside the sizing's")
+    step.add_argument("sizing")
+    step.add_argument("--design", default="designs/wurx_lpf.toml")
+    step.add_argument("--limits", default="signoff/biquad.limits.toml")
+    step.add_argument("--kit", default="kit/sky130.toml")
+    step.add_argument("--corners", nargs="+", default=list(contributions.CORNERS))
+    step.add_argument("--jobs", type=int, default=2)
+    step.add_argument("-o", "--out", default=str(contributions.BUILD))
+    step.set_defaults(run=_noise)
     step = commands.add_parser("layout", help="write the Magic Tcl and run Magic")
     step.add_argument("sizing")
     step.add_argument("-o", "--out", default="build/layout")

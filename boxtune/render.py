@@ -150,10 +150,12 @@ def thd_text(committed, sizing_path):
 NOISE = {"start_hz": 10, "fc_ratio": 10, "per_decade": 20}
 
 
-def noise_text(committed, sizing_path):
+def noise_text(committed, sizing_path, contributions=False):
+    """The noise bench; with contributions, every generator's integrated noise is written out at each band point."""
     bands = [{"tag": tag, "fc_khz": f"{fc / 1e3:g}", "start": f"{NOISE['start_hz']:g}",
               "stop": f"{NOISE['fc_ratio'] * fc:g}"} for tag, fc in TUNE_TARGETS_HZ]
-    return _band_bench("noise", committed, sizing_path, bands=bands, noise_per_decade=NOISE["per_decade"])
+    return _band_bench("noise", committed, sizing_path, bands=bands, noise_per_decade=NOISE["per_decade"],
+                       contributions=contributions)
 
 
 # settle bench: en rises at the edge after a hold, at the 10 kHz point for the specification's row and at the

@@ -3,7 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import kit, relations
+from . import kit, noise, relations
 from .relations import NFET, PFET, ClosureError, Corner, Core, Geometry
 
 FIXED_POINT_STEPS = 40
@@ -308,6 +308,33 @@ def mismatch_sigmas(terms):
     return (math.sqrt(sum(term.vsd ** 2 for term in terms)), math.sqrt(sum(term.input ** 2 for term in terms)))
 
 
+def noise_devices(design, core):
+    """Model and geometry of every device whose noise reaches the output, by the names of the sizing."""
+    fixed = lambda name, units=1: _geometry(design, name, units)
+    conveyor, conveyor_model = fixed("conveyor"), _model(design, "conveyor", NFET)
+    fold, fold_model = fixed("fold_mirror"), _model(design, "fold_mirror", NFET)
+    split, split_model = fixed("split_cascode"), _model(design, "split_cascode", PFET)
+    output, output_model = fixed("output_fold"), _model(design, "output_fold", PFET)
+    found = {"MA": (NFET, core.tia_input), "MB": (NFET, core.tia_input), "MSA": (PFET, core.tia_load),
+             "MSB": (PFET, core.tia_load), "M1": (PFET, core.pair), "M2": (PFET, core.pair)}
+    found.update({name: (fold_model, fold) for name in ("MDA", "MNA", "MDB", "MNB")})
+    found.update({name: (split_model, split) for name in ("MKC1", "MKC2")})
+    found.update({name: (conveyor_model, Geometry(conveyor.w, conveyor.l, int(core.division), conveyor.stack))
+                  for name in ("M3", "M4")})
+    found.update({name: (conveyor_model, conveyor) for name in ("M5", "M6")})
+    found.update({name: (output_model, output) for name in ("M7", "M8")})
+    return found
+
+
+def predicted_noise(table, design, corner, core, point, fc, c_ratio):
+    """The biquad's output noise at one corner and band point, both transconductors alike."""
+    try:
+        found = noise.sources(table, corner, core, point, noise_devices(design, core))
+        return noise.output_noise(found, fc, c_ratio)
+    except noise.NoiseError as error:
+        raise ClosureError(f"noise: {error}") from None
+
+
 @dataclasses.dataclass(frozen=True)
 class Supply:
     """The block's supply current at one tuning current, in A.
@@ -380,15 +407,19 @@ def supply_miss(key, supply, budget):
             f"{supply.total / supply.ibias:.1f} times ibias), over the budget of {budget * 1e6:g} uA, at {name}")
 
 
-def worst_supply(supplies):
-    """The key and Supply of the greatest total, the first of equal ones."""
+def greatest(found, what):
+    """The key and item of the greatest total, the first of equal ones."""
     worst = None
-    for key, supply in supplies.items():
-        if worst is None or supply.total > worst[1].total:
-            worst = (key, supply)
+    for key, item in found.items():
+        if worst is None or item.total > worst[1].total:
+            worst = (key, item)
     if worst is None:
-        raise ClosureError("supply: no corner point to judge")
+        raise ClosureError(f"{what}: no corner point to judge")
     return worst
+
+
+def worst_supply(supplies):
+    return greatest(supplies, "supply")
 
 
 def _point_record(table, corner, core, ibias, c_scale, c1, c2):
@@ -538,6 +569,11 @@ def size(design, table):
     if over and not supply_out_of_reach:
         raise ClosureError(supply_worst_miss)
 
+    # output noise at both band points, where the bench finds fc exactly
+    noises = {(name, tag): predicted_noise(table, design, corner, corners[name][1], ends[tag][1], fc_target, c1 / c2)
+              for name, (corner, rt, c_scale, ends, _) in records.items()
+              for tag, fc_target in (("1khz", fc_low), ("10khz", fc_high))}
+
     compensation = size_compensation(table, design, records, corners, ibias_lo, ibias_hi, typical)
 
     return {"pair_l": pair_l, "rt_ohm": rt_typ, "rt_segment_l": segment_l, "rt_units": rt_units,
@@ -548,7 +584,7 @@ def size(design, table):
             "thd_margin": thd_margin, "window_misses": misses, "window_out_of_reach": window_reach,
             "supplies": supplies, "supply_budget": budget, "supply_misses": supply_misses,
             "supply_worst_miss": supply_worst_miss,
-            "supply_out_of_reach": supply_out_of_reach}
+            "supply_out_of_reach": supply_out_of_reach, "noises": noises}
 
 
 def out_of_reach(design, dotted):
@@ -788,6 +824,19 @@ def render(design, table_path, result, tables):
     lines += [f'"{branch}" = {_number(current / worst.ibias)}' for branch, current in worst.branches.items()]
     lines.append("")
 
+    (worst_name, worst_tag), worst = greatest(result["noises"], "noise")
+    lines += ["# output noise of the block from 10 Hz to 10 fc, by noise.output_noise at every corner point",
+              "[noise]",
+              f"worst_uvrms = {_number(worst.rms())}",
+              f'worst_at = "{worst_name}, {worst_tag}"']
+    for tag in ("1khz", "10khz"):
+        found = result["noises"][(result["typical"], tag)]
+        lines += ["", f"# each group of both transconductors at the {tag} point of {result['typical']}: thermal and "
+                  "flicker, uVrms", f"[noise.{result['typical']}_{tag}]"]
+        lines += [f'"{group}" = [{_number(math.sqrt(thermal) * 1e6)}, {_number(math.sqrt(flicker) * 1e6)}]'
+                  for group, (thermal, flicker) in found.groups.items()]
+    lines.append("")
+
     # one table a corner: the band ends and the ends of the tuning range
     for name, (corner, rt, c_scale, ends, extremes) in result["records"].items():
         kind = "corner" if any(corner == entry for entry in design["_corners"]) else "crossing"
@@ -802,7 +851,8 @@ def render(design, table_path, result, tables):
                       f"window_{tag}_bounds_mv = [{_number(window.low_sink * 1e3)}, {_number(window.low_tia * 1e3)}, "
                       f"{_number(window.low_it * 1e3)}, {_number(window.high_tia * 1e3)}, {_number(window.high_tail * 1e3)}]",
                       f"vid_max_{tag}_mv = {_number(relations.differential_range(point) * 1e3)}"]
-            lines += [f"idd_{tag}_ua = {_number(result['supplies'][(name, tag)].total * 1e6)}"]
+            lines += [f"idd_{tag}_ua = {_number(result['supplies'][(name, tag)].total * 1e6)}",
+                      f"noise_{tag}_uvrms = {_number(result['noises'][(name, tag)].rms())}"]
             room = rooms[(name, tag)]
             below, above = room.margins(result["vcm"])
             lines += [f"vsd_sigma_{tag}_mv = {_number(room.vsd_sigma * 1e3)}",

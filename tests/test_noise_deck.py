@@ -1,11 +1,9 @@
 import math
-import re
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
-from boxtune import crossings, relations, render, sizing, spice
+from boxtune import contributions, noise, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
@@ -13,44 +11,45 @@ SIZING = ROOT / "designs" / "wurx_lpf.sizing.toml"
 # the plan's budget at the 1 kHz point: the triode pair and the TIA, whose noise (V_ov - V_DS0) / V_DS0 multiplies
 BUDGET_UVRMS = 350.0
 
-GROUPS = {
-    "pair": {"xm1", "xm2"},
-    "tia": {"xma", "xmb", "xmc", "xmsa", "xmsb", "xmsc", "xmka", "xmkb", "xmkc1", "xmkc2", "xmda", "xmdb", "xmna",
-            "xmnb", "xmntail", "xmnl", "xmpl"},
-    "conveyors and output": {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "xm7k", "xm8k"},
-}
+# the model may miss the bench by this much; a factor of 2 lies well outside it
+MODEL_TOLERANCE = 0.25
 
 
 @pytest.fixture(scope="module")
-def contributions(tmp_path_factory):
-    """The noise bench on the schematic at tt, with every device's integrated output noise at the 1 kHz point."""
+def bench(tmp_path_factory):
+    """The noise bench on the schematic at tt, with every generator's contribution at both band points."""
     committed = sizing.load(SIZING)
-    cells = render.lpf_biquad(committed, SIZING)
-    text = render.noise_text(committed, SIZING)
-    first = re.search(r"^noise v\(vout\) vin dec \d+ \S+ \S+$", text, re.M)[0]
-    text = text.replace(first, f"{first} 1\nwrite contributions.raw all", 1)
-    folder = tmp_path_factory.mktemp("noise") / "tt"
-    log = spice.run(crossings.deck(cells, text, relations.Corner("tt", "tt", 1.40, 27)), folder)
-    vectors = spice.read_raw(folder / "contributions.raw")
-    grouped = defaultdict(float)
-    for name, value in vectors.items():
-        match = re.fullmatch(r"v\(onoise_total\.m\.xdut\.\w+\.(x\w+?)_\d+(?:_\d+)?\.msky130_fd_pr__\w+\)", name)
-        if match:
-            group = next((key for key, members in GROUPS.items() if match[1] in members), "rest")
-            grouped[group] += value[0] ** 2
-    return (spice.printed(log, ["out_uvrms"])["out_uvrms"],
-            {key: math.sqrt(value) * 1e6 for key, value in grouped.items()})
+    corner = sizing.corner_of(ROOT / "signoff" / "biquad.limits.toml", "tt")
+    return contributions.measure(committed, SIZING, corner, tmp_path_factory.mktemp("noise") / "tt")
 
 
-def test_output_noise_lies_within_a_factor_of_two_of_the_plan(contributions):
-    (at_1khz, at_10khz), _ = contributions
-    assert BUDGET_UVRMS / 2 < at_1khz < 2 * BUDGET_UVRMS
-    assert at_10khz < at_1khz
+def test_output_noise_lies_within_a_factor_of_two_of_the_plan(bench):
+    at_1khz, at_10khz = bench
+    assert BUDGET_UVRMS / 2 < at_1khz.rms() < 2 * BUDGET_UVRMS
+    assert at_10khz.rms() < at_1khz.rms()
 
 
-def test_the_tia_dominates_the_triode_pair(contributions):
-    (at_1khz, _), grouped = contributions
-    assert grouped["tia"] > 2 * grouped["pair"] and grouped["tia"] > grouped["conveyors and output"]
+def test_the_tia_dominates_the_triode_pair(bench):
+    at_1khz = bench[0]
+    tia = math.sqrt(sum(at_1khz.rms(group) ** 2 for group in ("TIA inputs", "TIA loads", "TIA folds")))
+    output = math.sqrt(sum(at_1khz.rms(group) ** 2 for group in ("conveyors", "output copies")))
+    assert tia > 2 * at_1khz.rms("pair") and tia > output
 
     # contributions add in quadrature to the total
-    assert math.sqrt(sum(value ** 2 for value in grouped.values())) == pytest.approx(at_1khz, rel=0.01)
+    assert math.sqrt(sum(at_1khz.rms(group) ** 2 for group in at_1khz.groups())) == pytest.approx(at_1khz.rms(),
+                                                                                                   rel=1e-6)
+
+
+def test_the_sizing_predicts_the_bench_at_tt(bench):
+    committed = sizing.load(SIZING)
+    for measured, tag in zip(bench, ("1khz", "10khz")):
+        predicted = committed["corner"]["tt"][f"noise_{tag}_uvrms"]
+        assert predicted == pytest.approx(measured.rms(), rel=MODEL_TOLERANCE), tag
+
+
+def test_the_model_holds_the_tia_inputs_and_the_output_copies(bench):
+    committed = sizing.load(SIZING)
+    for group in ("TIA inputs", "output copies"):
+        thermal, flicker = committed["noise"]["tt_1khz"][group]
+        assert math.hypot(thermal, flicker) == pytest.approx(bench[0].rms(group), rel=MODEL_TOLERANCE), group
+    assert set(committed["noise"]["tt_1khz"]) == set(noise.GROUPS)

@@ -12,7 +12,10 @@ set num_threads=1
 
 * output noise with fc at the {{ band.fc_khz }} kHz point
 alter vlx dc = $lx_{{ band.tag }}
-noise v(vout) vin dec {{ noise_per_decade }} {{ band.start }} {{ band.stop }}
+noise v(vout) vin dec {{ noise_per_decade }} {{ band.start }} {{ band.stop }}{{ " 1" if contributions }}
+{%- if contributions %}
+write noise_{{ band.tag }}.raw all
+{%- endif %}
 let out_uvrms = onoise_total * 1e6
 print out_uvrms
 {%- endfor %}

@@ -31,6 +31,7 @@ The datasheet of the block, "lpf_biquad datasheet" in the doc folder, is generat
 | `boxtune sweep SIZING` | the sizing | DC sweep of the input common mode at the cold corners |
 | `boxtune datasheet` | the sign-off's report, its values and the records in its run folders, the specification, the crossings study and the ports of lpf_biquad | `doc/datasheet.rst` and its pictures in `doc/datasheet/` |
 | `boxtune offset SIZING` | the sizing | threshold mismatch of gm_ota at `tt`, one 1 mV gate source a device group at a time, weighted by each group's Pelgrom sigma, `build/offset/report.md` |
+| `boxtune noise SIZING` | the sizing, the design file and the kit table | output noise of each device group of the noise bench on the schematic at `tt` and `ff_hot`, thermal and flicker apart, beside the sizing's prediction, `build/noise/report.md` |
 
 The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy. `make all` runs the first five steps.
 
@@ -43,7 +44,7 @@ The kit table and the sizing are generated files, committed beside their generat
 | gm | gm_ota | Gm against the prediction, I_T, V_DS0 errors, V_SD(M1) - V_SD(M2) at both ends of the range, input-referred offset at the typical 1 kHz current, V_SD overshoot after a step | `boxtune.post.gm` |
 | tune | lpf_biquad | fc at both ends of the range; fc, DC gain, supply current, offset and notch at nine points from 1 to 10 kHz; the AC response at the 1 and 10 kHz points, written out for the datasheet | `boxtune.post.tune` (linearity of the law) |
 | thd | lpf_biquad | THD of a 200 mV peak-to-peak sine at 0.2 fc with fc at 1 and at 10 kHz, lowest points of vout and n1 | `boxtune.post.thd` (FFT, checked against ngspice's fourier) |
-| noise | lpf_biquad | output noise from 10 Hz to 10 fc with fc at 1 and at 10 kHz | none |
+| noise | lpf_biquad | output noise from 10 Hz to 10 fc with fc at 1 and at 10 kHz | none (`boxtune noise` runs it with each generator's contribution) |
 | settle | lpf_biquad | final value with en high, vout after en rises with fc at 10 and at 1 kHz, supply current with en low, vout after en falls at 10 kHz | `boxtune.post.settle settle` (time to stay within 1 %, and within 1 % of the en-high value from vss after en falls) |
 | powerup | lpf_biquad | vout after the supply ramps from 0 with en high, in 20 us and in 2 ms, fc at 10 kHz | `boxtune.post.settle powerup` |
 | look | lpf_biquad | fc, DC gain and offset at both ends of the range, for a quick look; no row uses it | none |
