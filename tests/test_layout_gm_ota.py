@@ -11,8 +11,8 @@ from layout_common import SIZING, sizing_with, ports_of, generator_lines, parame
 
 def test_width_reaches_the_script(tmp_path, script):
     after = layout.script(sizing_with(tmp_path, "M1", "w", "1.5"))
-    assert not any("w 1.5 l 8 " in line for line in generator_lines(script, "pfet_01v8_lvt"))
-    assert any("w 1.5 l 8 " in line for line in generator_lines(after, "pfet_01v8_lvt"))
+    assert not any("w 1.5 l 9 " in line for line in generator_lines(script, "pfet_01v8_lvt"))
+    assert any("w 1.5 l 9 " in line for line in generator_lines(after, "pfet_01v8_lvt"))
 
 
 def test_resistor_units_reach_the_script(tmp_path):
