@@ -69,7 +69,7 @@ Findings of the plan's review
      - The output noise was budgeted at 100 uVrms, while the pair alone gives about 200 uVrms.
      - minor
      - None. The stretch limit of 150 uVrms stays and is expected to be missed, and no current is spent on it.
-     - The noise bench at the three corners: 566 uVrms at ``tt`` with fc at 1 kHz in the sign-off run of the offset work (603 before), 1.6 times the budget of about 350 uVrms that the plan now gives. ``tests/test_noise_deck.py`` integrates each device's noise on the schematic and finds the TIA dominant (614 uVrms of 662), with the conveyors and output mirror (224) above the pair (103). The stretch row gates nothing.
+     - The noise bench at the three corners: 408, 247 and 613 uVrms at ``tt``, ``ss_cold`` and ``ff_hot`` with fc at 1 kHz in the sign-off run of the commit that draws the pair at L 9 um (454, 271 and 686 before it). ``boxtune size`` predicts the noise of each device group, and ``tests/test_noise_deck.py`` holds the prediction against the bench at ``tt`` within 25 % and finds the TIA dominant at 1 kHz over the conveyors and output copies and the pair. The stretch row gates nothing and stands as ``stretch:output_noise`` with its five attempts (lpf_biquad, section Noise).
    * - 12
      - The lowest input left out the TIA's NMOS inputs, which set it when the pfet is fast and the nfet slow.
      - serious

@@ -44,10 +44,10 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - size
    * - triode pair
      - M1, M2
-     - ``pfet_01v8_lvt`` W 1 L 8, two units each
+     - ``pfet_01v8_lvt`` W 1 L 9, two units each
    * - R_T
      - RT
-     - ``res_high_po_0p35``, eight segments of L 261.24 um, 2.087 MOhm typical
+     - ``res_high_po_0p35``, nine segments of L 259.12 um, 2.329 MOhm typical
    * - tail and PMOS bias
      - MP0, MPD, MNP
      - ``pfet_01v8_lvt`` W 6 L 8 (MP0 ten units: I_0 + I_T = 10 ibias; MPD four in series); MNP ``nfet_01v8_lvt`` W 8 L 4, four in series (0.25 ibias)
@@ -74,14 +74,14 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - ``pfet_01v8_lvt`` W 6 L 4, two units each, cascodes W 4 L 1
    * - compensation
      - CC1, CC2, CS
-     - ``cap_mim_m3_1`` 23.8 um square (1.15 pF) from each conveyor gate to its drain; CS five ``nfet_01v8_lvt`` W 5 L 5 at ``s`` (1.05 pF)
+     - ``cap_mim_m3_1`` 23.5 um square (1.12 pF) from each conveyor gate to its drain; CS five ``nfet_01v8_lvt`` W 5 L 5 at ``s`` (1.05 pF)
 
 The conveyors and their copies are regular-threshold devices, because the low-threshold nfet has an Early voltage of about 3.5 V at any length in weak inversion, which made the output conductance 5 to 8 % of Gm and the filter's DC gain error about 0.6 dB. The PMOS output mirror is cascoded for the same reason.
 
 Compensation
 ------------
 
-Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.6 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work, 1.8 until the supply work and 1.7 until the enable work: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing (section Offset and window), and a low crossover at the bottom of the range lifts the cut-off there and spreads the tuning law over the mismatch samples (section Supply current). With the tail ratio at 9, factors of 1.3, 1.6, 1.7 and 1.8 give 35.0, 61.6, 71.9 and 85.4 degrees at the top of ``tt``. The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
+Both V_DS0 loops are compensated on their own. In the differential loop, CC1 and CC2 from each conveyor gate to its drain split the conveyor's pole from the TIA's. Above V_DS0 = n kT/q the conveyor's gain into the pair's drain conductance exceeds one and the loop crosses over at gm_in / C_c; its only further pole that scales with ibias is the folding mirror's, so ``boxtune size`` puts gm_in / C_c a factor of 1.65 below that pole at the most demanding corner and end of the range. The factor was 2.5 until the offset work, 1.8 until the supply work, 1.7 until the enable work and 1.6 until the pair was drawn at L 9 um for its noise (lpf_biquad, section Noise), which left 59.6 degrees at the top of ``tt`` with 1.6: the common-mode swing of the pair's drains must charge C_c through the TIA, which costs a V_SD error of f / (gm_in / 2 pi C_c) of that swing (section Offset and window), and a low crossover at the bottom of the range lifts the cut-off there and spreads the tuning law over the mismatch samples (section Supply current). With the tail ratio at 9 and the pair at L 8, factors of 1.3, 1.6, 1.7 and 1.8 gave 35.0, 61.6, 71.9 and 85.4 degrees at the top of ``tt``; with the pair at L 9, 1.6 and 1.65 give 59.6 and 65.3 degrees. The common-mode loop integrates at ``s`` and at the TIA output; CS at ``s`` gives its zero, at the pair's gate transconductance N Gm over C_s, 24 kHz at the 1 kHz point, which is 30 fc.
 
 Loop gain, by Middlebrook's double injection at the conveyor gates on the schematic (run: ``boxtune loops designs/wurx_lpf.sizing.toml`` on the committed sizing):
 
@@ -95,43 +95,43 @@ Loop gain, by Middlebrook's double injection at the conveyor gates on the schema
      - crossover / fc
      - phase margin (deg)
    * - tt
-     - ibias,lo 3.065 nA
+     - ibias,lo 3.045 nA
      - differential / common
-     - 2.073 / 43.26
-     - 4.51 / 94.2
-     - 94.3 / 86.6
+     - 2.231 / 42.81
+     - 4.93 / 94.5
+     - 94.8 / 86.3
    * - tt
-     - ibias,hi 117.2 nA
+     - ibias,hi 117.8 nA
      - differential / common
-     - 683.6 / 2842
-     - 38.1 / 158
-     - 61.6 / 94.8
+     - 714.8 / 2908
+     - 40.0 / 163
+     - 65.3 / 93.6
    * - ss_cold
      - ibias,lo
      - differential / common
-     - 3.254 / 49.81
-     - 5.53 / 84.6
-     - 94.7 / 85.5
+     - 3.52 / 49.39
+     - 6.06 / 85.0
+     - 95.4 / 85.1
    * - ss_cold
      - ibias,hi
      - differential / common
-     - 915 / 3321
-     - 43.2 / 157
-     - 74.4 / 90.4
+     - 995.3 / 3343
+     - 47.9 / 161
+     - 80.2 / 90.0
    * - ff_hot
      - ibias,lo
      - differential / common
-     - 1.429 / 38.4
-     - 3.62 / 97.3
-     - 93.7 / 87.5
+     - 1.536 / 37.98
+     - 3.95 / 97.7
+     - 94.0 / 87.2
    * - ff_hot
      - ibias,hi
      - differential / common
-     - 561.1 / 2359
-     - 35.9 / 151
-     - 56.0 / 100.7
+     - 578.4 / 2474
+     - 36.9 / 158
+     - 58.1 / 99.2
 
-Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 61.6 degrees, 1.6 degrees above the plan's bound (71.9 with the factor 1.7). At ibias,lo the differential crossover is only 3.4 to 5.3 fc (2.9 to 4.4 fc with the 1.49 pF of an earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
+Every point meets the plan's 45 degrees, and 60 at ``tt``, where the top of the range holds 65.3 degrees. At ibias,lo the differential crossover is only 3.9 to 6.1 fc (2.9 to 4.4 fc with the 1.49 pF of an earlier sizing), below the plan's 10 fc: there V_DS0 is about 7 mV, the conveyor's gain is about V_DS0 / (n kT/q), near 0.2, and the Miller capacitor acts as a plain load. The transconductance then carries a pole near the crossover, which lifted the filter's cut-off 14 to 25 % above the predicted pole at the bottom of the range with the earlier sizing (``doc/crossings.rst``), and the sizing's low-end margin is widened to 1.2 for it. At the top of the range the open loop holds a right-half-plane pole and its phase rises from zero; the margin is then the phase above 180 degrees at the crossover, and the gm bench's step confirms a stable closed loop.
 
 Input window
 ------------
@@ -592,9 +592,11 @@ Every hot crossing holds the 5 uA row on both netlists. The extracted block need
 
 The offset's spread at the 1 kHz point is 13 to 18 mV over 40 samples in every design, so about one sample in 40 lies past 40 mV. The design with the Miller ratio 1.7 was taken first, for its score before the switch: none of 40 over either row, and 11.9 degrees of margin at the top of ``tt``. The switch MES of the enable work (lpf_biquad, section Enable and power-up) sits in series with the diodes and moves no copy, but it changes the order of the extracted block and with it every sample's draw; with the same ratio one sample of 40 then lay at 10.34 % on the linearity row, and the spread (sigma, printed by signoff) of the law over the 40 samples was 2.07 %. With the ratio 1.6 that spread is 1.12 %, the worst sample 6.08 %, and the output offset keeps its spread (sigma 10.5 against 10.2 mV), so the committed ratio is 1.6. Its cost is the loops' margin at the top of ``tt``, 61.6 degrees against the plan's 60 (section Compensation).
 
-**Sign-off figures** of the committed design on the extracted block (run: ``signoff run signoff/biquad.toml``, signoff as installed, the commit that adds the switch MES and the Miller ratio 1.6): supply current at the 10 kHz point 2.95 uA at ``tt``, 2.26 uA at ``ss_cold``, 3.56 uA at ``ff_hot``; THD at 1 / 10 kHz 0.308 / 0.284 % at ``tt``, 0.468 / 0.103 % at ``ss_cold``, 0.198 / 0.618 % at ``ff_hot``; linearity 2.06 to 2.71 % at the corners and 1.57 to 5.08 % over the ten samples; the 10 Hz gain -0.336 dB at worst over the samples; output offset -23.2 to +36.7 mV; THD 0.53 % at worst over the samples; ``gm_prediction`` -2.2 to +19.8 %; output noise at the 1 kHz point 454, 271 and 686 uVrms. The cell is 14,284 um2 and the block 47,349 um2. With the Miller ratio 1.7 and before the switch (the commit that adds the supply work) the same run gave THD 0.352 / 0.281 % at ``tt``, 0.515 / 0.100 % at ``ss_cold`` and 0.220 / 0.615 % at ``ff_hot``, linearity 2.33 to 2.92 % at the corners and 1.91 to 9.42 % over the samples, ``gm_prediction`` up to 19.7 % and noise 458, 274 and 694 uVrms.
+**Sign-off figures** of the design with the pair at L 8 on the extracted block (run: ``signoff run signoff/biquad.toml``, signoff as installed, the commit that adds the switch MES and the Miller ratio 1.6): supply current at the 10 kHz point 2.95 uA at ``tt``, 2.26 uA at ``ss_cold``, 3.56 uA at ``ff_hot``; THD at 1 / 10 kHz 0.308 / 0.284 % at ``tt``, 0.468 / 0.103 % at ``ss_cold``, 0.198 / 0.618 % at ``ff_hot``; linearity 2.06 to 2.71 % at the corners and 1.57 to 5.08 % over the ten samples; the 10 Hz gain -0.336 dB at worst over the samples; output offset -23.2 to +36.7 mV; THD 0.53 % at worst over the samples; ``gm_prediction`` -2.2 to +19.8 %; output noise at the 1 kHz point 454, 271 and 686 uVrms. The cell is 14,284 um2 and the block 47,349 um2. With the Miller ratio 1.7 and before the switch (the commit that adds the supply work) the same run gave THD 0.352 / 0.281 % at ``tt``, 0.515 / 0.100 % at ``ss_cold`` and 0.220 / 0.615 % at ``ff_hot``, linearity 2.33 to 2.92 % at the corners and 1.91 to 9.42 % over the samples, ``gm_prediction`` up to 19.7 % and noise 458, 274 and 694 uVrms.
+
+With the pair at L 9, R_T in nine segments and the Miller ratio 1.65 (lpf_biquad, section Noise), the same run on the commit that makes that change gave: supply current at the 10 kHz point 2.97, 2.29 and 3.58 uA; THD at worst 0.356, 0.385 and 0.745 % at ``tt``, ``ss_cold`` and ``ff_hot``; linearity 1.77 to 2.59 % at the corners and 1.98 to 9.17 % over the ten samples; output offset -36.2 to +12.6 mV; THD 0.60 % at worst over the samples; ``gm_prediction`` up to 19.4 %; output noise at the 1 kHz point 408, 247 and 613 uVrms. The cell is 14,714 um2 and the block 48,806 um2. The worst sample of the law lies far from the others: over 40 samples on the extracted block the law spreads by 1.28 % (sigma), the worst sample is 9.17 % and the next 5.12 % (run: ``signoff sim signoff/biquad.toml tune --corner tt --samples 40``). On the schematic, whose draws do not change with the layout, 40 samples give 1.73 to 5.26 % (sigma 1.0) against 1.49 to 7.54 % (sigma 1.37) for the pair at L 8 (the same run with ``--schematic`` on both sizings).
 
 Layout
 ------
 
-``boxtune layout`` draws the cell from the committed sizing as a block of 145.645 by 98.075 um (14,284 um2, over the project's goal of 12,000 um2; 142.24 by 96.905 um before the supply work). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates; the band above keeps 0.85 um from the snake's poly, so that the n tap of a p row clears the resistor implant (rpm.3, rpm.6 and nsd.5a), which the longer R_T of the tail ratio 9 put under the tap. Beside it stand the NMOS copies with CS, the fold mirrors with MNC, and the triode pair. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy and the fold and split cascodes, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre. MPL, now W 7.52 um, stands on the rail of the W 18.8 um loads, so its gates lie 5.64 um below their centre; a gradient there moves all three loads together, and the test of the array's centroid in both directions stands as a listed miss. Every port leaves on met3 at the right edge and is labelled there.
+``boxtune layout`` draws the cell from the committed sizing as a block of 145.115 by 101.395 um (14,714 um2, over the project's goal of 12,000 um2; 145.645 by 98.075 um with the pair at L 8 and R_T in eight segments, 142.24 by 96.905 um before the supply work). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates; the band above keeps 0.85 um from the snake's poly, so that the n tap of a p row clears the resistor implant (rpm.3, rpm.6 and nsd.5a), which the longer R_T of the tail ratio 9 put under the tap. Beside it stand the NMOS copies with CS, the fold mirrors with MNC, and the triode pair. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy and the fold and split cascodes, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre. MPL, now W 7.52 um, stands on the rail of the W 18.8 um loads, so its gates lie 5.64 um below their centre; a gradient there moves all three loads together, and the test of the array's centroid in both directions stands as a listed miss. Every port leaves on met3 at the right edge and is labelled there.

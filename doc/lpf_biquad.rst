@@ -14,7 +14,7 @@ Ports
      - function
    * - vin
      - input
-     - filter input, at the sizing's input common mode of 0.243 V
+     - filter input, at the sizing's input common mode of 0.236 V
    * - vout
      - output
      - filter output, at the DC level of ``vin``
@@ -71,7 +71,7 @@ C1 and C2 are built from equal ``cap_mim_m3_1`` units of 15.7 um (0.502 pF at th
 Layout
 ------
 
-Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing (run: ``make layout`` on the commit that adds the switch MES):
+Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing (run: ``make layout`` on the commit that draws the pair at L 9 um):
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing
      - 9.50
      - 282
    * - gm_ota
-     - 145.645
-     - 98.075
-     - 14,284
+     - 145.115
+     - 101.395
+     - 14,714
    * - lpf_biquad
-     - 240.015
-     - 197.275
-     - 47,349
+     - 239.485
+     - 203.795
+     - 48,806
 
 The two transconductors are stacked at the left in one orientation, a 6.5 um routing channel runs to their right, the capacitor array sits right of the channel and the bias cell above the array. The specification's area row allows 50,000 um2 and the project's goal for ``gm_ota`` 12,000 um2. DRC, LVS and extraction of all three cells pass in ``signoff run signoff/biquad.toml``.
 
@@ -359,48 +359,216 @@ In the ten mismatch samples at ``tt`` the offset of finding 14 moves ``n1`` and 
 Noise
 -----
 
-The noise bench finds the 1 and 10 kHz points with the same search and runs ``.noise`` at ``vout`` against ``vin`` from 10 Hz to 10 fc, 20 points a decade, printing the integrated output noise ``out_uvrms``. The row ``output_noise`` is a stretch row, and no supply current is spent on it.
+The noise bench finds the 1 and 10 kHz points with the same search and runs ``.noise`` at ``vout`` against ``vin`` from 10 Hz to 10 fc, 20 points a decade, printing the integrated output noise ``out_uvrms``. The row ``output_noise`` is a stretch row of 150 uVrms, and no supply current is spent on it.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - fc at 1 kHz (uVrms)
-     - fc at 10 kHz (uVrms)
-   * - tt
-     - 603
-     - 198
-   * - ss_cold
-     - 380
-     - 147
-   * - ff_hot
-     - 903
-     - 250
-
-Figures on the extracted netlists, from the same sign-off run, before the offset work. Only ``ss_cold`` at 10 kHz meets the stretch limit of 150 uVrms. The committed sizing gives 566, 354 and 830 uVrms at the 1 kHz point at ``tt``, ``ss_cold`` and ``ff_hot`` (gm_ota, section Offset and window).
-
-The plan budgets about 350 uVrms at the 1 kHz point, from the triode pair and from the TIA, whose differential noise reaches the output multiplied by (V_ov - V_DS0) / V_DS0, about 13. The bench gives 603 uVrms at ``tt``, 1.7 times the budget. The noise of each device of the schematic at ``tt``, integrated over the same band and added in quadrature over each group (``tests/test_noise_deck.py``), shows which term dominates:
+Only the devices that move the difference of the two drain currents of the pair reach the output. Every other device of ``gm_ota`` (the tail, the I_T copy and R_T, the third TIA branch, the bias copies and the cascodes in series with one branch) moves the common mode of the pair, which changes no output current at rest. The groups that count are these:
 
 .. list-table::
    :header-rows: 1
 
    * - group
      - devices
-     - output noise, both transconductors (uVrms)
-   * - TIA
-     - inputs, loads, cascodes, folding mirrors, tail and load bias
-     - 614
-   * - conveyors and output
-     - M3 to M8, M7K, M8K
-     - 224
-   * - triode pair
+     - path to the output
+   * - pair
      - M1, M2
-     - 103
-   * - other transistors
-     - bias cell, tail, I_T copy, switches
-     - 8
+     - drain noise 4 kT I_D / V_DS0 through the conveyor and the 1/N copy
+   * - TIA inputs
+     - MA, MB
+     - a differential V_SD, times (V_ov - V_DS0) / V_DS0 at the input
+   * - TIA loads
+     - MSA, MSB
+     - as the inputs, over gm of MA
+   * - TIA folds
+     - MDA, MNA, MDB, MNB, MKC1, MKC2
+     - as the inputs, over gm of MA
+   * - conveyors
+     - M3, M4
+     - through the 1/N copy
+   * - output copies
+     - M5, M6, M7, M8
+     - directly into the output
 
-The schematic gives 662 uVrms in all, and the R_T resistors add about 11 uVrms. The TIA dominates, as the plan's budget has it, but the pair contributes about half of what the budget gave it, and the conveyors and the output mirror, which the budget left out, contribute twice as much as the pair. Thermal noise makes up most of the total and flicker noise the rest.
+The figures below are each device's integrated contribution, added in quadrature over both transconductors, thermal and flicker apart (run: ``boxtune noise designs/wurx_lpf.sizing.toml`` on the schematic, on the commit that adds the noise model for L 8 and on the commit that draws the pair at L 9 um). Each cell gives thermal / flicker noise in uVrms; the last row gives the bench's total with its thermal and flicker parts.
+
+``tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - 1 kHz, L 8
+     - 1 kHz, L 9
+     - 10 kHz, L 8
+     - 10 kHz, L 9
+   * - pair
+     - 84.4 / 6.2
+     - 78.9 / 5.8
+     - 29.2 / 7.8
+     - 27.9 / 7.4
+   * - TIA inputs
+     - 300.6 / 23.8
+     - 261.6 / 20.9
+     - 20.4 / 1.8
+     - 16.9 / 1.5
+   * - TIA loads
+     - 158.8 / 12.8
+     - 138.4 / 11.2
+     - 12.1 / 0.8
+     - 10.0 / 0.6
+   * - TIA folds
+     - 248.8 / 129.7
+     - 217.0 / 114.0
+     - 19.6 / 11.9
+     - 16.3 / 9.8
+   * - conveyors
+     - 60.1 / 72.1
+     - 59.7 / 72.1
+     - 59.9 / 84.9
+     - 59.9 / 85.1
+   * - output copies
+     - 125.3 / 129.0
+     - 123.8 / 128.7
+     - 119.2 / 147.7
+     - 119.0 / 147.9
+   * - all
+     - 493.4 (451.6 / 198.5)
+     - 441.8 (399.8 / 188.0)
+     - 221.0 (140.0 / 171.0)
+     - 220.1 (138.6 / 171.0)
+
+``ff_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - 1 kHz, L 8
+     - 1 kHz, L 9
+     - 10 kHz, L 8
+     - 10 kHz, L 9
+   * - pair
+     - 114.3 / 6.3
+     - 106.9 / 6.0
+     - 39.0 / 8.0
+     - 37.2 / 7.5
+   * - TIA inputs
+     - 458.0 / 35.4
+     - 400.3 / 31.2
+     - 36.8 / 3.1
+     - 31.4 / 2.7
+   * - TIA loads
+     - 262.1 / 18.6
+     - 229.3 / 16.3
+     - 21.9 / 1.2
+     - 18.7 / 1.0
+   * - TIA folds
+     - 401.9 / 210.6
+     - 351.7 / 185.5
+     - 36.1 / 20.9
+     - 30.8 / 17.8
+   * - conveyors
+     - 76.2 / 92.5
+     - 75.8 / 92.5
+     - 78.1 / 106.5
+     - 78.0 / 106.6
+   * - output copies
+     - 160.3 / 164.8
+     - 158.4 / 164.3
+     - 156.4 / 184.3
+     - 156.1 / 184.5
+   * - all
+     - 752.9 (696.5 / 285.8)
+     - 671.3 (615.9 / 266.9)
+     - 284.8 (187.8 / 214.1)
+     - 282.8 (184.9 / 213.9)
+
+Gate leakage and substrate resistance add less than 0.3 uVrms, and the devices outside the groups, the bias cell and the bench's tuning source together less than 23 uVrms at every point.
+
+**Why the 1 kHz point is noisier.** The transconductor sets Gm = beta1 V_DS0 / N with V_DS0 = R_T I_T, so V_DS0 follows the tuning current while V_ov stays near the tail's overdrive of about 0.18 V. A differential V_SD error moves the output current by beta1 (V_ov - V_DS0), so the TIA's noise reaches the filter input (V_ov - V_DS0) / V_DS0 times as large: 11.6 at the 1 kHz point at ``tt`` (V_DS0 15.6 mV) and 0.71 at the 10 kHz point (149 mV). The TIA's thermal density falls as 1 / ibias while the band grows as fc, so its integrated noise changes only with that factor squared. The pair's drain noise, 4 kT I_D / V_DS0 against its transconductance, falls with the same ratio. The conveyors and the output copies carry currents in proportion to Gm, and their thermal noise integrates to the same figure at both points, while their flicker noise grows a little with the wider band. The TIA therefore dominates at 1 kHz and the output copies at 10 kHz.
+
+**Model.** ``boxtune size`` predicts the output noise at both band points of every corner and crossing (``noise_1khz_uvrms``, ``noise_10khz_uvrms`` and the table ``[noise]`` of the sizing). Each device of the table above is a current noise at its node: 4 kT gm times a coefficient of its model for thermal noise (1.28 for ``nfet_01v8``, 1.2 for ``nfet_01v8_lvt``, 0.47 for ``pfet_01v8_lvt`` in weak and moderate inversion), gm^2 K / (W L f^ef) for flicker noise, and 4 kT I_D / V_DS0 for the triode pair. gm comes from the kit table at the device's current density. The coefficients come from one-device ``.noise`` runs of the kit's models at ``tt``, 27 C, and ``tests/test_noise.py`` runs those decks again and holds each coefficient within 15 % (thermal) and 25 % (flicker). A TIA device's current is referred to the input over gm of MA times (V_ov - V_DS0) / V_DS0, a conveyor's over N Gm and an output copy's over Gm. The input noise of OTA1 reaches the output through the low-pass 1 / D(s) and that of OTA2 through s C1 / Gm / D(s), whose noise bandwidths are 1.11 fc and 2.22 fc. ``tests/test_noise.py`` holds the pair's and the TIA input's terms and both bandwidths against hand calculations, and ``tests/test_noise_deck.py`` holds the prediction against the noise bench at ``tt`` within 25 % at both points. The prediction beside the bench, in uVrms, with the committed sizing (runs: ``boxtune noise`` for the schematic and ``signoff run signoff/biquad.toml`` on the commit that draws the pair at L 9 um for the extracted block; the last column is the sign-off run of project commit 8057032, before the change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - point
+     - model
+     - bench, schematic
+     - bench, extracted
+     - extracted, L 8
+   * - tt
+     - 1 kHz
+     - 456.3
+     - 441.8
+     - 407.7
+     - 454
+   * - tt
+     - 10 kHz
+     - 224.3
+     - 220.1
+     - 216.7
+     - not kept
+   * - ss_cold
+     - 1 kHz
+     - 345.3
+     - 263.1
+     - 247.2
+     - 271
+   * - ss_cold
+     - 10 kHz
+     - 183.7
+     - 163.7
+     - 162.3
+     - not kept
+   * - ff_hot
+     - 1 kHz
+     - 610.8
+     - 671.3
+     - 612.5
+     - 686
+   * - ff_hot
+     - 10 kHz
+     - 266.9
+     - 282.8
+     - 276.5
+     - not kept
+
+The model holds the schematic bench within 4 % at ``tt`` and 9 % at ``ff_hot``, where it reads the TIA's fold branches 24 % low (301 against 398 uVrms). The loads' copy runs over its ratio and the fold branches carry all of that excess (0.36 ibias in place of 0.25 in MDA at the 1 kHz point at ``tt``, operating point of the noise bench with the pair at L 8); the model counts the nominal fold current. At ``ss_cold`` it reads 31 % high. There the tail carries about 7.2 times ibias in place of 9 (operating point of the noise bench at the 1 kHz point on the schematic: 41.1 nA in each device of the pair at 5.69 nA), so V_ov and the TIA's factor are lower than the sizing's; the same shortfall sets ``gm_prediction`` at 19.4 % there.
+
+**Lowering it.** Five attempts were sized and run on the schematic at the three corners with the rows' samples, the loop analysis and the crossings nearest a limit (runs: ``signoff sim signoff/biquad.toml gm tune thd noise settle powerup --schematic`` and ``boxtune loops`` on each sizing, beside the same runs on the sizing of project commit 8057032, and ``boxtune crossings --only`` at ``sf_cold_hl``, ``fs_hot_lh``, ``sf_hot_hl`` and ``ff_hot_hl``). A is the plan's larger V_DS0, B more gate area on the output side, C less current in the TIA's fold branches, D a lower overdrive and E the committed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - noise at 1 kHz, tt / ff_hot (uVrms)
+     - result
+   * - A
+     - pair L 10 (V_DS0 17.3 mV at 1 kHz), R_T 2.62 MOhm
+     - 395 / 598
+     - block 50,633 um2 (layout placement), loop at the top of tt 58.2 degrees, THD 1.019 % at fs_hot_lh, 10 kHz; not kept
+   * - B
+     - conveyors M3 to M6 and output fold M7, M8 at L 8 in place of L 4
+     - 541 / 861 (10 kHz: 185 / 242)
+     - loops at the top of the range 35 to 38 degrees, THD 1.36 % at sf_cold_hl, block 57,460 um2; the output fold alone at L 8 gave 497 / 782 and a cell 1.6 times as wide as tall; not kept
+   * - C
+     - TIA fold branches at 0.125 ibias (loads 1.125 ibias), Miller capacitor 2.13 pF from the lower fold pole
+     - 522 / 778
+     - THD 1.60 % at ss_cold, linearity 13.7 % in the samples, block about 50,505 um2; not kept
+   * - D
+     - overdrive target 0.15 V, pair L 8
+     - 415 / 638 (10 kHz: 192 / 248)
+     - supply 2.75 uA in place of 3.32 uA at ff_hot, but gm_prediction 21.2 % at ss_cold; not kept
+   * - E
+     - pair L 9 (V_DS0 15.6 mV), R_T in nine segments, Miller ratio 1.65
+     - 442 / 671
+     - every row met; the committed design
+
+B and C made the noise at 1 kHz worse. A larger conveyor gate (B) or Miller capacitor (C) lowers the differential loop's crossover at the bottom of the range, which lifts the cut-off there, so the 1 kHz point needs about 10 % less tuning current, and every TIA term rises by the larger (V_ov - V_DS0) / V_DS0. D lowers every term and the supply current together, since the current that each device carries per unit Gm follows V_ov; it fails only ``gm_prediction``, whose error at ``ss_cold`` comes from the tail's shortfall above, and is worth trying again once the prediction holds it. E lowers the noise by 10 % at the 1 kHz point at every corner on the extracted block (408, 247 and 613 uVrms against 454, 271 and 686), keeps every row, and costs 1,457 um2 of block area (48,806 um2) and no supply current (3.58 uA at ``ff_hot`` at the 10 kHz point against 3.56). Its loops hold 65.3 degrees at the top of ``tt`` and 58.1 at the top of ``ff_hot``, and the crossings study on the extracted block holds every binding row (document Crossings), the nearest now the distortion row at ``fs_hot_lh``, 0.940 % at the 10 kHz point (0.822 % at ``sf_cold_hl`` before).
+
+**Out of reach.** The stretch row stays unmet and stands in the pending list as ``stretch:output_noise``. The output copies and the conveyors alone give 202 uVrms at the 1 kHz point and 217 uVrms at the 10 kHz point at ``tt`` on the schematic, above 150 uVrms with no TIA and no pair. Their thermal part is set by the current that each copy carries per unit Gm, I_0 / (2 N Gm) = V_ov - V_DS0 / 2, and by C2, whose rise raises Gm and every copy's current with it, so the supply row pays for any gain there. Their flicker part falls only with the gate area of M3 to M6, whose capacitance on the TIA's outputs slows the loop (attempt B). A lower V_ov (attempt D) is bounded by the pair's differential range and triode margin at the 10 kHz point of the cold corners, where the sizing leaves V_ov - V_DS0 at 63 mV at ``ss_cold``.
 
 Enable and power-up
 -------------------

@@ -154,13 +154,16 @@ def test_typical_corner_on_the_schematic_holds_every_row(tmp_path):
 
 
 # the crossing nearest each binding row's limit in the study on the extracted block (Crossings, section Nearest each
-# limit), kept on the schematic
+# limit), kept on the schematic; with the pair at L 9 the nearest to thd and to the corners' law moved to fs_hot_lh
+# and fs_hot_hl, and the earlier nearest stay as cases
 
 BOUNDS = [
     ("sf_cold_hl", "tune", ["tuning_low"]),
     ("fs_hot_lh", "tune", ["tuning_high", "dc_gain", "supply_current"]),
     ("sf_hot_hl", "tune", ["tuning_linearity_corners"]),
+    ("fs_hot_hl", "tune", ["tuning_linearity_corners"]),
     ("sf_cold_hl", "thd", ["thd"]),
+    ("fs_hot_lh", "thd", ["thd"]),
     ("ff_hot_hl", "settle", ["enable_settling"]),
 ]
 
