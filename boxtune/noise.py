@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import kit, relations
+from . import relations
 
 BOLTZMANN = 1.380649e-23
 
@@ -102,15 +102,11 @@ def sources(table, corner, core, point, devices):
     voltage (V_ov - V_DS0) / V_DS0 times as large. A conveyor's noise reaches the output through the 1/N copy, a
     copy's or an output fold device's directly; both are divided by Gm. The pair's drain noise is divided by N Gm,
     its flicker noise adds at the gate."""
-    process, temp = corner.process, corner.temp
+    temp = corner.temp
     ibias = point.ibias
 
     def gm_per_current(model, geometry, current):
-        held = relations.width(table, model, geometry)
-        try:
-            return table.gm_id_sat(model, process, temp, geometry.l, current / geometry.squares, held)
-        except kit.Unreached:
-            return table.gm_id_weak(model, process, temp, geometry.l, held)
+        return relations.gm_per_current(table, corner, model, geometry, current)
 
     def need(name):
         if name not in devices:

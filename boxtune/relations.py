@@ -95,6 +95,18 @@ def saturation_voltage(table, device, corner, geometry, current):
     return max(2.0 / gm_id, floor)
 
 
+def gm_per_current(table, corner, device, geometry, current):
+    """gm / I_D in saturation at the device's current density.
+
+    A hot low-threshold device may carry less per square than V_GS = 0 gives; it is then deep in weak inversion,
+    and the table's weak-inversion plateau stands for it."""
+    held = width(table, device, geometry)
+    try:
+        return table.gm_id_sat(device, corner.process, corner.temp, geometry.l, current / geometry.squares, held)
+    except kit.Unreached:
+        return table.gm_id_weak(device, corner.process, corner.temp, geometry.l, held)
+
+
 def rt_at(table, corner, rt_typ_ohm, rt_squares, rt_segments):
     """R_T at a corner, from the squares and segment ends that give rt_typ_ohm at 27 C."""
     sheet, end = table.sheet(corner.res, corner.temp, corner.process)

@@ -258,15 +258,8 @@ def mismatch_contributors(table, design, corner, core, point):
     fraction gm/I dV_T of its branch current I_pair/N at the output, an input offset of that over Gm. The
     pair's own thresholds add one to one. Cascodes in series with one branch (MKA, MKB, M5K, M7K, M8K) carry
     their branch's current whatever their threshold and are left out."""
-    process, temp = corner.process, corner.temp
-
     def gm_per_current(model, geometry, current):
-        # a hot low-threshold device may carry less per square than V_GS = 0 gives: deep in weak inversion
-        held = relations.width(table, model, geometry)
-        try:
-            return table.gm_id_sat(model, process, temp, geometry.l, current / geometry.squares, held)
-        except kit.Unreached:
-            return table.gm_id_weak(model, process, temp, geometry.l, held)
+        return relations.gm_per_current(table, corner, model, geometry, current)
 
     ibias = point.ibias
     tia_input, load = core.tia_input, core.tia_load
