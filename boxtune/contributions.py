@@ -10,7 +10,6 @@ from . import crossings, kit, noise, render, sizing, spice
 BUILD = Path("build/noise")
 CORNERS = ("tt", "ff_hot")
 TAGS = (("1k", "1khz"), ("10k", "10khz"))
-KINDS = ("thermal", "flicker", "gate and body")
 BIAS = "bias cell"
 SOURCE = "tuning source"
 
@@ -28,9 +27,8 @@ class ContributionError(RuntimeError):
 
 @dataclass(frozen=True)
 class Measured:
-    """The noise bench's output noise at one band point, V^2 by (group, kind), and its own total."""
+    """The noise bench's output noise at one band point, V^2 by (group, kind)."""
     tag: str
-    total: float
     parts: dict
 
     def rms(self, group=None, kind=None):
@@ -104,7 +102,7 @@ def read(path, tag, cell):
     if not parts or abs(sum(parts.values()) - total) > TOTAL_TOLERANCE * total:
         raise ContributionError(f"{path}: the contributions add up to {math.sqrt(sum(parts.values())) * 1e6:.2f} "
                                 f"uVrms against a total of {math.sqrt(total) * 1e6:.2f} uVrms")
-    return Measured(tag, total, dict(parts))
+    return Measured(tag, dict(parts))
 
 
 def measure(committed, sizing_path, corner, folder):
