@@ -4,15 +4,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import render, sizing, spice
-from .post import PostError, settle, thd, tune
+from . import kit, render, sizing, spice
+from .post import PostError, gm, settle, thd, tune
 
 BUILD = Path("build/crossings")
 LIMITS = Path("signoff/biquad.limits.toml")
 
 # the benches of the study, each rendered for lpf_biquad and judged by the rows of the specification that read it
-BENCHES = ("tune", "thd", "settle")
-TEXTS = {"tune": render.tune_text, "thd": render.thd_text, "settle": render.settle_text}
+BENCHES = ("tune", "thd", "settle", "gm")
+TEXTS = {"tune": render.tune_text, "thd": render.thd_text, "settle": render.settle_text, "gm": render.gm_text}
 
 # figures that the tune deck prints and the study reports, beside the law of its post script
 TUNE_PRINTED = ("fc_lo_khz", "fc_hi_khz", "ibias_1khz_na", "ibias_10khz_na", "gain_db", "idd_ua", "notch_db")
@@ -114,6 +114,20 @@ def figures(bench, folder, log):
     return {f"{bench}.{name}": [float(value) for value in values] for name, values in found.items()}
 
 
+def gm_figures(folder, log, corner, design_path, sizing_path):
+    """The error of boxtune's Gm at each tuning point, as the gm bench's post script gives it at the sign-off's
+    corners, here at the corner or crossing of the run."""
+    try:
+        points = gm.read_points(log)
+        table = kit.Table.load(gm.TABLE)
+        _, predicted = sizing.predicted_points(design_path, sizing_path, table, corner,
+                                               [point["ibias_na"] * 1e-9 for point in points])
+        errors = [gm.error_pct(prediction.gm * 1e9, point["gm_ns"]) for point, prediction in zip(points, predicted)]
+    except (PostError, spice.SpiceError, kit.KitError, sizing.DesignError) as error:
+        raise CrossingError(f"gm in {folder}: {error}") from None
+    return {"gm.error_pct": errors}
+
+
 def select(corners, names):
     if not names:
         return corners
@@ -154,6 +168,8 @@ def run(sizing_path, design_path="designs/wurx_lpf.toml", jobs=2, names=None, ne
             log = spice.run(deck(cells, texts[bench], corner), folder)
         except spice.SpiceError as error:
             raise CrossingError(f"{bench} at {corner.name}: {error}") from None
+        if bench == "gm":
+            return corner.name, gm_figures(folder, log, corner, design_path, sizing_path)
         return corner.name, figures(bench, folder, log)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

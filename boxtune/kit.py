@@ -27,6 +27,9 @@ VT_DENSITY = 1e-7
 SAT_VDS = 0.6
 SAT_DENSITY = DENSITY
 
+# mirrors: a diode of diode_stack units and a copy of copy_stack units, each copy's drain at one |V_DS|
+COPY_VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
+
 # passive benches
 RES_LENGTHS = (100.0, 50.0)
 RES_VOLTS = 0.1
@@ -93,7 +96,7 @@ def read_design(path):
         raise KitError(f"design {path} has no [kit] table")
     block = data["kit"]
     where = f"[kit] of {path}"
-    _only(block, ("kit", "processes", "temps", "mos", "res", "cap"), where)
+    _only(block, ("kit", "processes", "temps", "mos", "copy", "res", "cap"), where)
 
     kit = _need(block, "kit", str, where)
     if kit != KIT:
@@ -128,6 +131,17 @@ def read_design(path):
             raise KitError(f"{place}: device {device} at w {w:g} is listed twice")
         mos.append({"device": device, "w": w, "lengths": _numbers(entry, "lengths", place, positive=True)})
 
+    copies = []
+    for index, entry in enumerate(block.get("copy", [])):
+        place = f"[[kit.copy]] {index + 1} of {path}"
+        if not isinstance(entry, dict):
+            raise KitError(f"{place} is not a table")
+        _only(entry, ("device", "w", "l", "diode_stack", "copy_stack"), place)
+        copy = _copy_key(entry, place)
+        if copy in copies:
+            raise KitError(f"{place}: this mirror is listed twice")
+        copies.append(copy)
+
     res = _need(block, "res", dict, where)
     _only(res, ("device",), f"[kit.res] of {path}")
     res_device = _need(res, "device", str, f"[kit.res] of {path}")
@@ -140,7 +154,24 @@ def read_design(path):
         raise KitError(f"[kit.cap] of {path}: unknown device {cap_device!r}, known: {', '.join(CAP)}")
 
     ordered = [process for process in spice.PROCESSES if process in processes]
-    return {"kit": kit, "processes": ordered, "temps": temps, "mos": mos, "res": res_device, "cap": cap_device}
+    return {"kit": kit, "processes": ordered, "temps": temps, "mos": mos, "copy": copies, "res": res_device,
+            "cap": cap_device}
+
+
+def _copy_key(entry, place):
+    device = _need(entry, "device", str, place)
+    if device not in MOS:
+        raise KitError(f"{place}: unknown device {device!r}, known: {', '.join(MOS)}")
+    w, l = _need(entry, "w", float, place), _need(entry, "l", float, place)
+    if w <= 0 or l <= 0:
+        raise KitError(f"{place}: w and l must be above zero")
+    stacks = []
+    for name in ("diode_stack", "copy_stack"):
+        value = _need(entry, name, int, place)
+        if isinstance(value, bool) or value < 1:
+            raise KitError(f"{place}: {name} = {value!r} is not a whole number of 1 or more")
+        stacks.append(value)
+    return (device, w, l, stacks[0], stacks[1])
 
 
 # transistor decks
@@ -185,9 +216,27 @@ def mos_deck(design, process, temp):
         wanted = ["gm"] + ["vth"] * (bench.vds == VT_VDS) + ["gds"] * (bench.vds == SAT_VDS)
         saves.append(" ".join([f"save i(vd{bench.index})"] + [f"@{bench.instance}[{name}]" for name in wanted]))
 
+    for index, (device, w, l, diode_stack, copy_stack) in enumerate(design.get("copy", []), 1):
+        negative = MOS[device] == "p"
+        gate = "gp" if negative else "gn"
+        model = f"sky130_fd_pr__{device} w={w:g} l={l:g}"
+        lines += [f"vcd{index} cd{index} {gate} dc 0", *_stack(f"xcd{index}", f"cd{index}", gate, diode_stack, model)]
+        saves.append(f"save i(vcd{index})")
+        for step, vds in enumerate(COPY_VDS):
+            drain = f"cc{index}_{step}"
+            lines += [f"vcc{index}_{step} {drain} 0 dc {-vds if negative else vds:g}",
+                      *_stack(f"xcc{index}_{step}", drain, gate, copy_stack, model)]
+            saves.append(f"save i(vcc{index}_{step})")
+
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", *saves,
               f"dc vgate 0 {VGS_MAX:g} {VGS_STEP:g}", "write sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", benches
+
+
+def _stack(name, drain, gate, units, model):
+    """units devices in series from drain to 0, each with its body at 0."""
+    nodes = [drain] + [f"{name}_{unit}" for unit in range(1, units)] + ["0"]
+    return [f"{name}_{unit} {nodes[unit]} {gate} {nodes[unit + 1]} 0 {model}" for unit in range(units)]
 
 
 def _curves(raw, bench, where):
@@ -292,11 +341,61 @@ def mos_tables(raw, benches, process, temp):
     return tables
 
 
+def _positive(raw, key, sign, where):
+    if key not in raw:
+        raise spice.SpiceError(f"{where}: the sweep holds no {key}")
+    return raw[key] * sign
+
+
+def copy_tables(raw, design, process, temp):
+    """The copy's current density over the diode's at each density of the diode and each |V_DS| of the copy.
+
+    Both run from the same gate, so the ratio holds the stacks' body effect and the copy's drain voltage; only
+    densities that the diode reaches above its gmin floor, with every copy's current above zero, are kept."""
+    tables = []
+    gate = raw.get("v(gn)")
+    if gate is None:
+        raise spice.SpiceError(f"copies at {process}, {temp:g} C: the sweep holds no v(gn)")
+    for index, (device, w, l, diode_stack, copy_stack) in enumerate(design.get("copy", []), 1):
+        where = f"mirror of {device} W {w:g} L {l:g}, {diode_stack} to {copy_stack} in series, at {process}, {temp:g} C"
+        sign = -1 if MOS[device] == "n" else 1
+        diode = _positive(raw, f"i(vcd{index})", sign, where)
+        copies = [_positive(raw, f"i(vcc{index}_{step})", sign, where) for step in range(len(COPY_VDS))]
+        # the gmin floor, as for one device, and the sweep's first point, where a stack may carry less than zero
+        flat = np.flatnonzero((np.diff(diode) <= 0) | (diode[:-1] <= 0))
+        start = int(flat[-1]) + 1 if len(flat) else 0
+        if len(diode) - start < len(diode) // 2:
+            raise KitError(f"{where}: the diode's current rises over less than half of the gate sweep")
+        diode_squares, copy_squares = w / (l * diode_stack), w / (l * copy_stack)
+        reached = []
+        for column, density in enumerate(DENSITY):
+            target = density * diode_squares
+            if diode[start] <= target <= diode[-1]:
+                reached.append(column)
+        if not reached:
+            raise KitError(f"{where}: the diode reaches no density of the grid")
+        rows = []
+        for copy in copies:
+            row = []
+            for column in reached:
+                target = DENSITY[column] * diode_squares
+                at = float(np.interp(math.log(target), np.log(diode[start:]), gate[start:]))
+                current = float(np.interp(at, gate, copy))
+                if current <= 0:
+                    raise KitError(f"{where}: the copy carries no current at density {DENSITY[column]:g}")
+                row.append((current / copy_squares) / DENSITY[column])
+            rows.append(row)
+        tables.append({"device": device, "w": w, "l": l, "diode_stack": diode_stack, "copy_stack": copy_stack,
+                       "process": process, "temp": temp, "first": reached[0], "ratio": rows})
+    return tables
+
+
 def run_mos(design, process, temp):
     deck, benches = mos_deck(design, process, temp)
     folder = BUILD / f"{process}_{_temp_tag(temp)}"
     spice.run(deck, folder)
-    return mos_tables(spice.read_raw(folder / "sweep.raw"), benches, process, temp)
+    raw = spice.read_raw(folder / "sweep.raw")
+    return mos_tables(raw, benches, process, temp), copy_tables(raw, design, process, temp)
 
 
 # passive decks
@@ -402,13 +501,19 @@ def _rows(rows):
     return "[\n" + "".join(f"  {_array(row)},\n" for row in rows) + "]"
 
 
-def write_table(design, design_name, mos, passives):
+def _table_key(table):
+    return (table["device"], float(table["w"]), float(table["l"]), int(table["diode_stack"]), int(table["copy_stack"]))
+
+
+def write_table(design, design_name, mos, passives, copies=()):
     lines = [
         f"# generated by boxtune kit from {design_name} and the sky130A ngspice models; do not edit",
         "# beta is gm / (|V_DS| W/L) in A/V^2 per square and vgs is |V_GS| in V, both at a forced density I_D / (W/L);",
         "# each holds one row per vds, and row r runs from density[first[r]] over every density that",
         "# 0 <= |V_GS| <= 1.8 V reaches; gds_sat and gm_id_sat run from sat_density[sat_first] in the same way;",
-        "# the reader interpolates log beta and vgs over log density, then beta vds (gm per square) and vgs over vds",
+        "# the reader interpolates log beta and vgs over log density, then beta vds (gm per square) and vgs over vds;",
+        "# a copy's ratio is its current per square over the diode's at the same gate, one row per copy_vds, each row",
+        "# from density[first] (the diode's density per square), read log ratio over log density and linear over vds",
         "",
         f'kit = "{KIT}"',
         f"processes = {_array(design['processes'], _string)}",
@@ -420,6 +525,7 @@ def write_table(design, design_name, mos, passives):
         f"vt_density = {number(VT_DENSITY)}",
         f"sat_vds = {number(SAT_VDS)}",
         f"sat_density = {_array(SAT_DENSITY)}",
+        f"copy_vds = {_array(COPY_VDS)}",
     ]
     for entry in design["mos"]:
         lines += ["", "[[device]]", f'name = "{entry["device"]}"', f'model = "sky130_fd_pr__{entry["device"]}"',
@@ -432,6 +538,12 @@ def write_table(design, design_name, mos, passives):
                   f"sat_first = {table['sat_first']}", f"gds_sat = {_array(table['gds_sat'])}",
                   f"gm_id_sat = {_array(table['gm_id_sat'])}", f"first = {_array(table['first'], str)}",
                   f"beta = {_rows(table['beta'])}", f"vgs = {_rows(table['vgs'])}"]
+
+    for table in copies:
+        lines += ["", "[[copy]]", f'device = "{table["device"]}"', f"w = {number(table['w'])}",
+                  f"l = {number(table['l'])}", f"diode_stack = {table['diode_stack']}",
+                  f"copy_stack = {table['copy_stack']}", f'process = "{table["process"]}"',
+                  f"temp = {_temp(table['temp'])}", f"first = {table['first']}", f"ratio = {_rows(table['ratio'])}"]
 
     lines += ["", "[res]", f'device = "{design["res"]}"', f'model = "sky130_fd_pr__{design["res"]}"',
               f"w = {number(RES[design['res']])}", f"lengths = {_array(RES_LENGTHS)}",
@@ -469,13 +581,17 @@ def run(design_path, out_path, jobs=2):
         # the transistor corner files of the combined library move the resistors too, so passives run at each
         passives = [pool.submit(run_passive, design, corner, process)
                     for process in design["processes"] for corner in spice.PASSIVE_CORNERS]
-        mos = [table for future in transistors for table in future.result()]
+        results = [future.result() for future in transistors]
+        mos = [table for found, _ in results for table in found]
+        copies = [table for _, found in results for table in found]
         passives = [future.result() for future in passives]
 
     order = {(entry["device"], entry["w"]): index for index, entry in enumerate(design["mos"])}
     mos.sort(key=lambda table: (order[(table["device"], table["w"])], design["processes"].index(table["process"]),
                                 table["temp"], table["l"]))
-    text = write_table(design, _display(design_path), mos, passives)
+    copies.sort(key=lambda table: (design["copy"].index(_table_key(table)), design["processes"].index(table["process"]),
+                                   table["temp"]))
+    text = write_table(design, _display(design_path), mos, passives, copies)
 
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -543,6 +659,12 @@ class Table:
         for entry in data["mos"]:
             key = (entry["device"], float(entry["w"]), entry["process"], float(entry["temp"]), float(entry["l"]))
             self.mos[key] = entry
+        self.copy_vds = [float(value) for value in data.get("copy_vds", [])]
+        self.copies = {}
+        for entry in data.get("copy", []):
+            key = (entry["device"], float(entry["w"]), float(entry["l"]), int(entry["diode_stack"]),
+                   int(entry["copy_stack"]), entry["process"], float(entry["temp"]))
+            self.copies[key] = entry
         self.res = {(entry["process"], entry["corner"]): entry for entry in data["res"]["corner"]}
         self.cap = {(entry["process"], entry["corner"]): entry for entry in data["cap"]["corner"]}
 
@@ -597,6 +719,23 @@ class Table:
             if len(entry["gm_id_sat"]) != stored or first < 0 or first + stored > len(self.sat_density):
                 raise KitError(f"{where}: the saturation values of {key} do not fit sat_density")
             float(entry["vt"])
+        if self.copies and (not self.copy_vds or any(b <= a for a, b in zip(self.copy_vds, self.copy_vds[1:]))):
+            raise KitError(f"{where}: copy_vds is not a rising list of values")
+        mirrors = {key[:5] for key in self.copies}
+        for mirror in mirrors:
+            for process in self.processes:
+                for temp in self.temps:
+                    if mirror + (process, temp) not in self.copies:
+                        raise KitError(f"{where} has no mirror of {mirror[0]} W {mirror[1]:g} L {mirror[2]:g}, "
+                                       f"{mirror[3]} to {mirror[4]} in series, at {process}, {temp:g} C")
+        for key, entry in self.copies.items():
+            rows = entry["ratio"]
+            if len(rows) != len(self.copy_vds) or len({len(row) for row in rows}) != 1:
+                raise KitError(f"{where}: the mirror {key} does not hold one row per copy_vds of equal length")
+            if entry["first"] < 0 or entry["first"] + len(rows[0]) > len(self.density) or not rows[0]:
+                raise KitError(f"{where}: the mirror {key} does not fit the density grid")
+            if min(min(row) for row in rows) <= 0:
+                raise KitError(f"{where}: the mirror {key} holds a ratio that is not above zero")
         for process in self.processes:
             for corner in spice.PASSIVE_CORNERS:
                 key = (process, corner)
@@ -726,6 +865,30 @@ class Table:
         """gm/I_D in saturation at the lowest density that the table holds, the plateau of weak inversion."""
         entry = self._entry(device, process, temp, l, w)
         return float(entry["gm_id_sat"][0])
+
+    def copy_ratio(self, device, process, temp, w, l, diode_stack, copy_stack, density, vds):
+        """A copy's current per square over its diode's, both of W and L, at the diode's density per square and the
+        copy's |V_DS|: log ratio over log density, linear over |V_DS|."""
+        key = (device, float(w), float(l), int(diode_stack), int(copy_stack))
+        temps = [value for value in self.temps if _same(value, temp)]
+        entry = self.copies.get(key + (process, temps[0] if temps else float(temp)))
+        if entry is None:
+            raise KitError(f"the kit table holds no mirror of {device} W {w:g} L {l:g}, {diode_stack} to "
+                           f"{copy_stack} in series, at {process}, {temp:g} C")
+        rows = _bracket(self.copy_vds, vds, "the copy's |V_DS|")
+        columns = _bracket(self.density, density, "the diode's density", log=True)
+        first, stored = entry["first"], entry["ratio"]
+        value = 0.0
+        for row, row_weight in rows:
+            across = 0.0
+            for column, weight in columns:
+                if not first <= column < first + len(stored[row]):
+                    error = Unreached if column < first else KitError
+                    raise error(f"the mirror of {device} W {w:g} L {l:g} at {process}, {temp:g} C holds no ratio at "
+                                f"density {self.density[column]:g} A per square")
+                across += weight * math.log(float(stored[row][column - first]))
+            value += row_weight * across
+        return math.exp(value)
 
     def _res(self, res_corner, process):
         if (process, res_corner) not in self.res:

@@ -7,6 +7,7 @@ PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
 THERMAL_VOLTAGE_27C = 0.025852
 BISECTIONS = 60
+MIRROR_STEPS = 4
 
 # gate capacitance per area of the 1.8 V devices (4.1 nm oxide), for the pole estimates of the compensation;
 # in weak and moderate inversion C_gg is about half of Cox W L (nfet_01v8_lvt W 2 L 8 at 1 to 30 nA, tt)
@@ -60,6 +61,20 @@ class Core:
     tia_tail_ratio: float = 4.0    # TIA tail / ibias, I_a = tail / 4
     it_mirror: Geometry = Geometry(1.0, 8.0)   # MND, MNT and the cascode MNTK
     output_sink_device: str = NFET
+    mirrors: "Mirrors | None" = None
+    vcm: "float | None" = None     # the input and output level; None keeps the pair at tail_ratio ibias
+
+
+@dataclass(frozen=True)
+class Mirrors:
+    """The copies that set the pair's current and carry it to the output, as the kit table's mirrors hold them:
+    ibias in the diode MND (reference), the stack MNP over vbp (copy), the stack MPD (diode) into MP0 (the core's
+    tail), and the conveyor M3 against its output copy M6, one unit each of conveyor."""
+    reference: Geometry
+    copy: Geometry
+    diode: Geometry
+    conveyor: Geometry
+    conveyor_device: str
 
 
 def butterworth_caps(c2_pf):
@@ -123,19 +138,80 @@ class Point:
     vsg: float        # pair |V_GS|, that is |V_T1| + V_ov
     vt: float
     vov: float        # by the relation I_0 / (2 beta V_DS0) + V_DS0 / 2
+    pair_current: float = 0.0   # I_0 - I_T, both devices
+    copy_gain: float = 1.0      # output copy over conveyor
+
+
+def copied(table, corner, device, unit, diode_stack, copy, diode_current, vds):
+    """The current of a copy of a diode of diode_stack units in series, both of the unit's W and L, with the copy's
+    drain at vds, by the kit table's mirror at the diode's density."""
+    density = diode_current * unit.l * diode_stack / unit.w
+    # the searches for a tuning current pass through points far off the range, where the pair's source comes near
+    # vdd: there the copy is read at the grid's end
+    vds = min(max(vds, table.copy_vds[0]), table.copy_vds[-1])
+    ratio = table.copy_ratio(device, corner.process, corner.temp, unit.w, unit.l, diode_stack, copy.stack, density, vds)
+    return ratio * density * copy.squares
+
+
+def pair_current(table, corner, core, ibias, vs):
+    """I_0 - I_T from the mirrors of ibias: MND into the stack MNP, whose drain sits at vdd less the V_SG of the
+    stack MPD, and MPD into MP0, whose drain is the pair's source vs.
+
+    Neither ratio is the drawn one: the upper units of a stack sit off the rail that holds their body, and each
+    copy's drain sits away from its diode's, which the kit table's mirrors hold (the stack MPD carries 16 to 25 %
+    more than a quarter of one unit at the same V_SG)."""
+    mirrors = core.mirrors
+    unit_n = Geometry(mirrors.reference.w, mirrors.reference.l)
+    unit_p = Geometry(mirrors.diode.w, mirrors.diode.l)
+    vgs_held = table.vds_grid[-1]
+    guess = ibias * mirrors.copy.squares / mirrors.reference.squares
+    try:
+        vsg_diode = table.vgs(PFET, corner.process, corner.temp, unit_p.l, guess / mirrors.diode.squares, vgs_held,
+                              width(table, PFET, unit_p))
+    except kit.KitError:
+        # a hot low-threshold diode that carries this much below V_SG = 0, where the table ends
+        vsg_diode = 0.0
+    vbp_copy = copied(table, corner, NFET, unit_n, mirrors.reference.stack, mirrors.copy, ibias,
+                      corner.vdd - vsg_diode)
+    tail = copied(table, corner, PFET, unit_p, mirrors.diode.stack, core.tail, vbp_copy, corner.vdd - vs)
+    return tail - ibias
+
+
+def copy_gain(table, corner, core, current, vsg, vds0):
+    """The output copy M6 over its conveyor M3 at one conveyor current: M3's drain is the pair's drain,
+    vcm + V_SG - V_DS0, and M6's is the output at vcm, where M5K holds M5 as well."""
+    mirrors = core.mirrors
+    unit = Geometry(mirrors.conveyor.w, mirrors.conveyor.l)
+    density = current / mirrors.conveyor.squares
+    ratio = lambda vds: table.copy_ratio(mirrors.conveyor_device, corner.process, corner.temp, unit.w, unit.l, 1, 1,
+                                         density, vds)
+    return ratio(core.vcm) / ratio(core.vcm + vsg - vds0)
 
 
 def operating_point(table, corner, core, ibias, rt_ohm=None):
-    """The pair at one tuning current: Gm = beta1 V_DS0 / N with beta1 at the pair's density and V_SD."""
+    """The pair at one tuning current: Gm = beta1 V_DS0 / N with beta1 at the pair's density and V_SD.
+
+    With the design's mirrors and level (core.vcm), the pair carries what the mirrors copy and Gm carries the
+    output copies' gain over the conveyors; the pair's source vs = vcm + V_SG follows its current, so the
+    two are taken together in MIRROR_STEPS steps."""
     rt = core.rt_ohm if rt_ohm is None else rt_ohm
     vds0 = rt * ibias
     current = core.tail_ratio * ibias / 2.0
+    gain = 1.0
+    modelled = core.vcm is not None and core.mirrors is not None
+    for _ in range(MIRROR_STEPS if modelled else 1):
+        density = current / core.pair.squares
+        vsg = table.vgs(PFET, corner.process, corner.temp, core.pair.l, density, vds0)
+        if modelled:
+            current = pair_current(table, corner, core, ibias, core.vcm + vsg) / 2.0
     density = current / core.pair.squares
     beta = table.beta(PFET, corner.process, corner.temp, core.pair.l, density, vds0) * core.pair.squares
     vsg = table.vgs(PFET, corner.process, corner.temp, core.pair.l, density, vds0)
     vt = table.vt(PFET, corner.process, corner.temp, core.pair.l)
-    vov = core.tail_ratio * ibias / (2.0 * beta * vds0) + vds0 / 2.0
-    return Point(ibias, vds0, density, beta, beta * vds0 / core.division, vsg, vt, vov)
+    vov = current / (beta * vds0) + vds0 / 2.0
+    if modelled:
+        gain = copy_gain(table, corner, core, current / core.division, vsg, vds0)
+    return Point(ibias, vds0, density, beta, beta * vds0 / core.division * gain, vsg, vt, vov, current * 2.0, gain)
 
 
 def ibias_span(table, core, rt_ohm):

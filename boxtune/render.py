@@ -184,18 +184,22 @@ def powerup_text(committed, sizing_path):
     return _band_bench("powerup", committed, sizing_path, powerup=POWERUP)
 
 
-def benches(sizing_path, out_dir="build/benches"):
-    data = sizing.load(sizing_path)
-    filter_ = data["filter"]
+def gm_text(committed, sizing_path):
+    filter_ = committed["filter"]
     low, high = filter_["ibias_lo_na"] * 1e-9, filter_["ibias_hi_na"] * 1e-9
     points = [f"{value:.6g}" for value in tuning_points(low, high, GM_POINTS)]
+    return environment().get_template("gm.sp.j2").render(
+        sizing_path=sizing_path, vcm=filter_["vcm"], points=points, step_mv=STEP_MV, step_at_us=STEP_AT_US,
+        steps=[(end, current, STEP_STOP_US[end], STEP_RISE_US[end]) for end, current in (("lo", points[0]), ("hi", points[-1]))],
+        ac_hz=AC_HZ, source=SOURCE, offset_point=offset_point(committed, sizing_path))
+
+
+def benches(sizing_path, out_dir="build/benches"):
+    data = sizing.load(sizing_path)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "gm.sp"
-    path.write_text(environment().get_template("gm.sp.j2").render(
-        sizing_path=sizing_path, vcm=filter_["vcm"], points=points, step_mv=STEP_MV, step_at_us=STEP_AT_US,
-        steps=[(end, current, STEP_STOP_US[end], STEP_RISE_US[end]) for end, current in (("lo", points[0]), ("hi", points[-1]))],
-        ac_hz=AC_HZ, source=SOURCE, offset_point=offset_point(data, sizing_path)))
+    path.write_text(gm_text(data, sizing_path))
     look = out / "look.sp"
     look.write_text(look_text(data, sizing_path))
     written = [path, look]

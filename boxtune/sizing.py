@@ -106,13 +106,19 @@ def read_design(path):
     return design
 
 
-def _core(design, pair_l, rt_ohm):
+def _core(design, pair_l, rt_ohm, vcm=None):
     pair = _get(design, "transconductor.pair", dict)
     division = _get(design, "transconductor.division", int)
     tail_ratio = _get(design, "transconductor.tail_ratio", int)
     mirror_p, mirror_n = _geometry(design, "mirror_p"), _geometry(design, "mirror_n")
     load = _geometry(design, "tia_load")
+    conveyor = _geometry(design, "conveyor")
+    vbp = bias_branches(design)["vbp"]
+    mirrors = relations.Mirrors(reference=mirror_n, copy=scaled(mirror_n, vbp, "MNP"),
+                                diode=scaled(mirror_p, vbp, "MPD"), conveyor=Geometry(conveyor.w, conveyor.l),
+                                conveyor_device=_model(design, "conveyor", NFET))
     return Core(
+        mirrors=mirrors, vcm=vcm,
         it_mirror=mirror_n,
         pair=Geometry(float(pair["w"]), pair_l, int(pair["units"])),
         tail=Geometry(mirror_p.w, mirror_p.l, tail_ratio + 1),
@@ -174,6 +180,7 @@ def solve_rt(table, design, corner, pair_l, gm_high):
     tail_ratio = _get(design, "transconductor.tail_ratio", int)
     rt = 1e6
     for _ in range(FIXED_POINT_STEPS):
+        # the drawn ratio: R_T sets the overdrive that the design asks of I_0 / I_T
         core = _core(design, pair_l, rt)
         point = relations.operating_point(table, corner, core, relations.ibias_for_gm(table, corner, core, gm_high, rt))
         rt = tail_ratio / (2.0 * point.beta * target)
@@ -423,6 +430,15 @@ def _point_record(table, corner, core, ibias, c_scale, c1, c2):
 
 
 def size(design, table):
+    """The sizing in two passes: the first with the pair at its drawn tail ratio gives the input level vcm, at
+    which the second reads the mirrors that set the pair's current and the output copies' gain."""
+    first = _size(design, table, None, provisional=True)
+    return _size(design, table, first["vcm"])
+
+
+def _size(design, table, level, provisional=False):
+    """One pass of the sizing at the level vcm (None: the drawn tail ratio); a provisional pass only finds vcm, so
+    it refuses no design for the budgets that the second pass judges."""
     c2 = _get(design, "filter.c2_pf", float) * 1e-12
     c1, _ = relations.butterworth_caps(c2)
     fc_low = _get(design, "filter.fc_low_khz", float) * 1e3
@@ -448,7 +464,7 @@ def size(design, table):
             continue
         try:
             rt = solve_rt(table, design, typical, pair_l, gm_high)
-            core = _core(design, pair_l, rt)
+            core = _core(design, pair_l, rt, level)
             vds0 = relations.operating_point(
                 table, typical, core, relations.ibias_for_gm(table, typical, core, gm_low, rt)).vds0
         except (ClosureError, kit.KitError):
@@ -469,7 +485,7 @@ def size(design, table):
     rt_typ = sheet * rt_squares + end * rt_units
 
     # offset budget at the bottom of the band
-    core = _core(design, pair_l, rt_typ)
+    core = _core(design, pair_l, rt_typ, level)
     ibias_low_typ = relations.ibias_for_gm(table, typical, core, gm_low, rt_typ)
     vds0_low = rt_typ * ibias_low_typ
     sigma, sigma_terms = tia_offset_sigma(table, design, typical, ibias_low_typ)
@@ -489,7 +505,7 @@ def size(design, table):
     corners = {}
     for corner in design["_corners"] + design["_crossings"]:
         rt = relations.rt_at(table, corner, rt_typ, rt_squares, rt_units)
-        core = _core(design, pair_l, rt)
+        core = _core(design, pair_l, rt, level)
         c_scale = _cap_scale(table, corner, unit_side)
         ends = {}
         for tag, gm in (("1khz", gm_low), ("10khz", gm_high)):
@@ -548,7 +564,7 @@ def size(design, table):
                 f"transconductor {room.input_sigma * 1e3:.2f} mV) on each side, inside the window {room.low:.3f} "
                 f"to {room.high:.3f} V (sink edge plus {thd_margin * 1e3:g} mV for distortion), at {name}")
     window_reach = out_of_reach(design, "transconductor.window_budget")
-    if misses and not window_reach:
+    if misses and not window_reach and not provisional:
         raise ClosureError(misses[0])
 
     # supply current at both band points of every corner and crossing, against the plan's budget
@@ -559,7 +575,7 @@ def size(design, table):
     supply_misses = [supply_miss(key, supply, budget) for key, supply in over.items()]
     supply_worst_miss = supply_miss(*worst_supply(over), budget) if over else None
     supply_out_of_reach = out_of_reach(design, "supply")
-    if over and not supply_out_of_reach:
+    if over and not supply_out_of_reach and not provisional:
         raise ClosureError(supply_worst_miss)
 
     # output noise at both band points, where the bench finds fc exactly
@@ -907,15 +923,18 @@ def predicted_points(design_path, sizing_path, table, corner, currents):
     design = read_design(design_path)
     committed = load(sizing_path)
     cell = committed["gm_ota"]
-    for name in ("M1", "RT"):
+    for name in ("M1", "RT", "MNP", "MPD", "MP0"):
         if name not in cell:
             raise DesignError(f"sizing {sizing_path} has no [gm_ota.{name}]")
     rt = cell["RT"]
     squares = rt["units"] * rt["l"] / rt["w"]
     sheet, end = table.sheet(corner.res, corner.temp, corner.process)
     rt_ohm = sheet * squares + end * rt["units"]
-    core = _core(design, float(cell["M1"]["l"]), rt_ohm)
-    pair = Geometry(float(cell["M1"]["w"]), float(cell["M1"]["l"]), int(cell["M1"]["units"]))
-    core = dataclasses.replace(core, pair=pair, division=float(committed["transconductor"]["division"]),
+    core = _core(design, float(cell["M1"]["l"]), rt_ohm, float(committed["filter"]["vcm"]))
+    drawn = lambda name: Geometry(float(cell[name]["w"]), float(cell[name]["l"]), int(cell[name]["units"]),
+                                  int(cell[name].get("stack", 1)))
+    mirrors = dataclasses.replace(core.mirrors, copy=drawn("MNP"), diode=drawn("MPD"))
+    core = dataclasses.replace(core, pair=drawn("M1"), tail=drawn("MP0"), mirrors=mirrors,
+                               division=float(committed["transconductor"]["division"]),
                                tail_ratio=float(committed["transconductor"]["tail_ratio"]))
     return rt_ohm, [relations.operating_point(table, corner, core, current) for current in currents]

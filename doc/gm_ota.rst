@@ -181,6 +181,15 @@ The V_DS0 error was -0.3 to -0.5 mV before the offset work, when the split casco
 
 The systematic input offset at ``ff_hot`` is the output fold's: at 85 C the diode M7 needs only about 0.1 V of V_SG, so the cascode M7K, whose gate ``vcp`` is common with the TIA's cascodes, leaves M7 about 90 mV of V_SD against 180 mV for M8, and M8 passes 7.7 % more than M7 (0.78 nA at the 1 kHz current, with M7K at W 1 L 1). M7K and M8K at W 4 L 1 bring it from 18.6 to 16.8 mV; it was 33.5 mV before the offset work. A lower ``vcp`` for the output fold alone would remove most of it and is left open.
 
+**The Gm relation.** Until release 1 the relation took the pair's current at the drawn tail ratio, 9 ibias, and the output copies at their drawn 1/N, and ``gm_prediction`` read 11.0, 19.4 and 11.5 % at ibias,lo at ``tt``, ``ss_cold`` and ``ff_hot`` (sign-off run of the commit that draws the pair at L 9 um). An operating-point probe of the gm bench on the schematic at the same currents split the error in two:
+
+* The pair carried 8.30, 7.35 and 9.10 times ibias, not 9. The stack MNP over ``vbp`` carried 0.278, 0.262 and 0.290 ibias, not 0.25, because its drain sits at vdd less the V_SG of MPD where the diode MND sits at its own V_GS; and MP0 carried 33.4, 31.9 and 34.7 times MPD, not 40, because the stacked diode MPD carries 16 to 25 % more than a quarter of one unit at the same V_SG. The upper units' body effect works the other way: one-cell runs with each unit's body on its own source need 6 mV less V_SG than the drawn stack (``tt``, 1 nA), so the excess is the unit's own, a W 6 L 8 device being weaker per square than the stack of four.
+* The output copies M5 and M6 carried 0.88 to 0.97 times their conveyors M3 and M4, whose drains sit at the pair's drains, 0.4 to 0.9 V above the output's level where M6 and M5 (through M5K) sit.
+
+The kit table now holds the three mirrors that set these figures, each as a one-cell sweep of a diode and its copy from one gate, the copy's drain at eleven voltages (``[[kit.copy]]`` of the design): MND into the stack MNP, the stack MPD into one unit of MP0, and a conveyor unit into its copy. ``relations.pair_current`` reads MNP at vdd less MPD's V_SG and MP0 at the pair's source vcm + V_SG, and ``relations.copy_gain`` reads the output copy at vcm against the conveyor at vcm + V_SG - V_DS0; ``relations.operating_point`` takes both once the design's level vcm is known, so ``boxtune size`` runs twice, the first pass at the drawn ratio giving vcm to the second. ``tests/test_mirrors.py`` holds each mirror, the pair's current and the copies' gain against one-cell runs at the three corners within 2, 3 and 1 %; they agree within 0.5 %. The devices are unchanged. The sizing moves: the 1 kHz point needs more tuning current than the old relation said, so ibias,lo rises from 3.04 to 3.84 nA and the range narrows from 38.7 to 30.4; the pair's V_DS0 at the 1 kHz point, which picks its length, is 17.4 mV at L 9 um, so the design's target is 17.4 mV; and the distortion margin above the output sink's edge is 31 mV in place of 23, which keeps the level at 0.236 V (with 23 mV the new relation put it at 0.232 V, and THD at ``fs_hot_lh``, 10 kHz read 1.009 % on the schematic).
+
+On the schematic the gm bench now reads -0.9 to -4.0 % at ``tt``, -2.5 to -4.6 % at ``ss_cold`` and -1.6 to +3.9 % at ``ff_hot`` (run: ``signoff sim signoff/biquad.toml gm --schematic`` on the commit that adds the mirrors), and the gm bench at every crossing (run: ``boxtune crossings`` with the gm bench on the schematic, same commit) reads -5.1 to +4.0 % except at the three ``fs_hot`` crossings, where ibias,lo reads +10.5 to +11.4 % (3.1 CPU minutes for the 20 runs): there the pair's current and gm agree with the relation within 1 %, the conveyor copies within 1 %, and the shortfall of 9 % lies in the output fold and the V_DS0 loop at 85 C and 4 nA, which the relation does not hold.
+
 Mismatch
 --------
 

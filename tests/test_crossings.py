@@ -100,7 +100,7 @@ def full_case(name, low=0.5):
               "tune.ibias_10khz_na": [67.4], "tune.linearity_pct": [2.9], "tune.gain_db": [-0.27, -0.23],
               "tune.idd_ua": [0.27, 2.76], "tune.notch_db": [62.0], "thd.thd_pct": [0.36, 0.27],
               "settle.settle_us": [131.5], "settle.settle_1khz_us": [893.2], "settle.idd_off_na": [0.12],
-              "settle.disable_us": [0.48]}
+              "settle.disable_us": [0.48], "gm.error_pct": [4.1, -2.3]}
     return crossings.Crossing(name, values)
 
 
@@ -123,6 +123,12 @@ def test_report_refuses_a_crossing_without_a_figure():
     del broken.values["settle.disable_us"]
     with pytest.raises(crossings.CrossingError, match="settle.disable_us"):
         crossings.report([broken], rows, committed, "boxtune crossings SIZING")
+
+
+def test_a_gm_log_without_its_points_is_refused(tmp_path):
+    corner = sizing.read_design(DESIGN)["_corners"][0]
+    with pytest.raises(crossings.CrossingError, match="gm in"):
+        crossings.gm_figures(tmp_path, "ibias_na = 3.0\n", corner, DESIGN, SIZING)
 
 
 def test_a_log_without_the_bench_figures_is_refused(tmp_path):
@@ -165,6 +171,7 @@ BOUNDS = [
     ("sf_cold_hl", "thd", ["thd"]),
     ("fs_hot_lh", "thd", ["thd"]),
     ("ff_hot_hl", "settle", ["enable_settling"]),
+    ("fs_hot_lh", "gm", ["gm_prediction"]),
 ]
 
 

@@ -112,14 +112,35 @@ def test_prediction_by_hand_at_1khz_typical():
     # the sizing put this current at fc = 1 kHz: Gm = 2 pi 1 kHz sqrt(12 pF 6 pF) = 53.3 nS
     assert point.gm == pytest.approx(2 * math.pi * 1e3 * math.sqrt(12e-12 * 6e-12), rel=0.01)
 
-    # and by hand from the table: Gm = beta W/L units V_DS0 / N, V_DS0 = R_T ibias
+    # and by hand from the table: Gm = beta W/L units V_DS0 / N times the output copies' gain, V_DS0 = R_T ibias,
+    # with beta at the current that the mirrors give the pair
     pair = committed["gm_ota"]["M1"]
     squares = pair["units"] * pair["w"] / pair["l"]
-    density = committed["transconductor"]["tail_ratio"] * current / 2 / squares
+    density = point.pair_current / 2 / squares
     vds0 = rt_ohm * current
     beta = table.beta("pfet_01v8_lvt", "tt", 27, pair["l"], density, vds0) * squares
     assert rt_ohm == pytest.approx(committed["transconductor"]["rt_ohm"], rel=1e-3)
-    assert point.gm == pytest.approx(beta * vds0 / committed["transconductor"]["division"], rel=1e-9)
+    assert point.gm == pytest.approx(beta * vds0 / committed["transconductor"]["division"] * point.copy_gain,
+                                     rel=1e-9)
+
+    # the mirrors by hand: MND to the stack MNP with its drain at vdd less MPD's V_SG, MPD to ten units of MP0
+    # with their drain at vcm + V_SG of the pair
+    vcm, cell = committed["filter"]["vcm"], committed["gm_ota"]
+    mnp = cell["MNP"]
+    reference = current * mnp["l"] / mnp["w"]
+    vsg_mpd = table.vgs("pfet_01v8_lvt", "tt", 27, 8.0, 0.25 * current * 4 * 8.0 / 6.0, 0.4)
+    vbp_copy = table.copy_ratio("nfet_01v8_lvt", "tt", 27, 8.0, 4.0, 1, 4, reference, 1.40 - vsg_mpd) \
+        * reference * mnp["w"] / (mnp["l"] * 4)
+    diode = vbp_copy * 8.0 * 4 / 6.0
+    tail = table.copy_ratio("pfet_01v8_lvt", "tt", 27, 6.0, 8.0, 4, 1, diode, 1.40 - vcm - point.vsg) \
+        * diode * 10 * 6.0 / 8.0
+    assert point.pair_current == pytest.approx(tail - current, rel=2e-3)
+
+    # the output copy against its conveyor, one unit each, at the conveyor's current
+    conveyor = point.pair_current / 2 / committed["transconductor"]["division"] * 4.0 / 3.0
+    gain = (table.copy_ratio("nfet_01v8", "tt", 27, 3.0, 4.0, 1, 1, conveyor, vcm)
+            / table.copy_ratio("nfet_01v8", "tt", 27, 3.0, 4.0, 1, 1, conveyor, vcm + point.vsg - vds0))
+    assert point.copy_gain == pytest.approx(gain, rel=1e-9)
 
 
 def test_it_ratio_and_vds0_error_by_hand():

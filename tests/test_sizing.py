@@ -315,17 +315,18 @@ def test_lower_edge_is_the_sink_edge_plus_the_distortion_margin(tmp_path):
     table = kit.Table.load(ROOT / "kit" / "sky130.toml")
     base = sizing.size(sizing.read_design(edited_design(tmp_path)), table)
     wider = sizing.size(sizing.read_design(edited_design(
-        tmp_path, ("sink_thd_margin_mv = 23.0", "sink_thd_margin_mv = 33.0"))), table)
+        tmp_path, ("sink_thd_margin_mv = 31.0", "sink_thd_margin_mv = 41.0"))), table)
     moved = {key: wider["rooms"][key].low - room.low for key, room in base["rooms"].items()}
 
-    # the hot corners' lower edge is the sink's, so it follows the margin mV for mV; no edge moves down
-    assert min(moved.values()) >= -1e-12 and max(moved.values()) == pytest.approx(0.010, abs=1e-9)
+    # the hot corners' lower edge is the sink's, so it follows the margin mV for mV; no edge moves down. The level
+    # that the margin moves reaches the mirrors of the pair's current, which move each edge by a few microvolts
+    assert min(moved.values()) >= -1e-5 and max(moved.values()) == pytest.approx(0.010, abs=1e-5)
     assert [value for key, value in moved.items() if "ff_hot" in str(key)] == pytest.approx(
-        [0.010] * sum("ff_hot" in str(key) for key in moved), abs=1e-9)
+        [0.010] * sum("ff_hot" in str(key) for key in moved), abs=1e-5)
 
 
 def test_missing_distortion_margin_is_refused(tmp_path):
-    path = edited_design(tmp_path, ("sink_thd_margin_mv = 23.0", ""))
+    path = edited_design(tmp_path, ("sink_thd_margin_mv = 31.0", ""))
     with pytest.raises(sizing.DesignError, match="sink_thd_margin_mv"):
         sizing.size(sizing.read_design(path), kit.Table.load(ROOT / "kit" / "sky130.toml"))
 

@@ -1,6 +1,6 @@
 # boxtune
 
-boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs, renders SPICE netlists and ngspice benches from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V.
+boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs and one-cell runs of its mirrors, renders SPICE netlists and ngspice benches from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V.
 
 ## Setup and use
 
