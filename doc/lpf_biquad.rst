@@ -603,7 +603,75 @@ Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on t
 
 ``enable_settling`` and ``off_current`` hold at every corner. Ten mismatch samples at ``tt`` on the extracted block (runs: ``signoff sim signoff/biquad.toml settle --corner tt --samples 10`` and the same with ``powerup``, same work tree): the 10 kHz point settles in 127.6 to 184.4 us; at the 1 kHz point no sample is within 1 % of its final value by the end of the run; the supply with ``en`` low is 0.119 to 0.121 nA; the power-up ramps settle in 136.0 to 179.1 us (20 us) and 14.4 to 65.6 us (2 ms). The block starts from ``en`` low and from both ramps at every corner and in every sample at ``tt``, each time to the operating point with ``en`` high, so the state in which gmin and source stepping end at ``ss_cold`` is reached from none of these starts.
 
-**What sets the settling time.** After the edge ``vout`` stays near vss while the tuning current charges the gates of the copies: at ``tt`` it passes 5 % of its final value 57 us after the edge at the 10 kHz point and 447 us after it at the 1 kHz point, about ten times later at a tenth of the current. A Butterworth response with fc at 10 kHz needs 104.8 us to come within 1 % of a step (1048 us at 1 kHz, by the step response 1 - exp(-zeta w t)(cos w_d t + zeta / sqrt(1 - zeta^2) sin w_d t) with zeta = 1/sqrt(2)); the start (about 52 us, less the 5 us that the ideal response itself takes to reach 5 %) and the response add up to 157 us at 10 kHz, against 156.2 us from the bench. At the 1 kHz point the response alone, 1048 us, is twice the project's goal of 500 us. The block is not linear while its bias starts, so it can come in under that figure (893 us at ``tt`` on the schematic, run: ``signoff sim signoff/biquad.toml settle --schematic``), but not near the goal; holding the filter nodes near their final value while ``en`` is low, in place of vss, is the likely route to it. The goal stands in ``signoff/pending``. In the samples at 1 kHz the outputs still move toward their own offsets at the end of the run (sample 8: 0.244 V at 1.4 ms, 0.236 V at 1.5 ms, against 0.220 V from its operating point), so the offset of a sample is reached more slowly than the nominal output.
+**What sets the settling time.** After the edge ``vout`` stays near vss while the tuning current charges the gates of the copies: at ``tt`` it passes 5 % of its final value 57 us after the edge at the 10 kHz point and 447 us after it at the 1 kHz point, about ten times later at a tenth of the current. A Butterworth response with fc at 10 kHz needs 104.8 us to come within 1 % of a step (1048 us at 1 kHz, by the step response 1 - exp(-zeta w t)(cos w_d t + zeta / sqrt(1 - zeta^2) sin w_d t) with zeta = 1/sqrt(2)); the start (about 52 us, less the 5 us that the ideal response itself takes to reach 5 %) and the response add up to 157 us at 10 kHz, against 156.2 us from the bench. At the 1 kHz point the response alone, 1048 us, is twice the project's goal of 500 us. The block is not linear while its bias starts, so it can come in under that figure (893 us at ``tt`` on the schematic, run: ``signoff sim signoff/biquad.toml settle --schematic``), but not near the goal. The two paragraphs below give what holds the start back at the 1 kHz point and three attempts at the goal, none of which reached it; the goal stands in ``signoff/pending``. In the samples at 1 kHz the outputs still move toward their own offsets at the end of the run (sample 8: 0.244 V at 1.4 ms, 0.236 V at 1.5 ms, against 0.220 V from its operating point), so the offset of a sample is reached more slowly than the nominal output.
+
+**The start at the 1 kHz point.** Every bias line starts from its off rail and is charged by a copy of the tuning current, 6.7 nA at the 1 kHz point at ``tt``. ``vbn`` takes the whole of it, ``vbp`` and ``vcp`` a quarter each, and ``vbl`` half; ``vbl`` is the gate of the TIA loads MSA, MSB and MSC and of MPL, about 3,300 um2 of gate in each transconductor. The TIA works only once its loads carry more than its inputs, and the V_DS0 loop holds ``s`` only once the TIA works; until then V_DS0 runs up to about 0.2 V at ``tt``. At ``ff_hot`` the bias lines swing least, 0.16 to 0.21 V below vdd, but ``s`` starts at vdd: with ``en`` low MP0 leaks into a node that has no path down, since the conveyors are off, and after the edge the TIA must pull ``s`` down from outside its input range. Times after the edge at the 1 kHz point, a line counted as settled within 10 mV of its value at 3 ms (runs: the deck of ``signoff sim signoff/biquad.toml settle --schematic`` with its 1 kHz transient alone, run to 3 ms with the nodes of OTA1 recorded):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node (us after the edge)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vbn`` at 90 % of its value
+     - 134
+     - 172
+     - 94
+   * - ``vcp`` settled
+     - 422
+     - 770
+     - 176
+   * - ``vbp`` settled
+     - 423
+     - 740
+     - 250
+   * - conveyor gate ``o1`` at half its value
+     - 398
+     - 752
+     - 227
+   * - ``vout`` above 5 % of its value
+     - 435
+     - 797
+     - 52
+   * - ``vbl`` settled
+     - 943
+     - 1,628
+     - 547
+   * - ``s`` settled
+     - 1,219
+     - 1,993
+     - 1,726
+
+The output leaves vss when the tail MP0 and the conveyors come on, which waits for ``vbp`` and ``vcp``. At ``ff_hot`` ``vout`` rises from the start, lifted by the leakage of M8 and M8K, 1.5 to 2.6 nA into C2 in the first 300 us, not by the filter. Two more facts bound what a start from a held level can give. The final value of ``vout`` at the 1 kHz point lies 1.4 mV above ``vin`` at ``tt``, 2.35 mV at ``ss_cold`` and 17.2 mV at ``ff_hot`` (the block's offset at that point), against a band of 2.37 to 2.53 mV. A start at ``vin`` is therefore inside the band at ``tt``, on its edge at ``ss_cold``, and at ``ff_hot`` leaves the filter 85 % of a 17 mV step to cover, 387 us of the 1 kHz Butterworth response, so the transconductors must be biased within about 110 us of the edge there. With every bias line set to its operating value by ideal switches for the first 2 us after the edge, ``n1`` and ``vout`` held at ``vin`` while ``en`` is low and ``s`` held at vss, the settling time is 230, 259 and 64 us at ``tt``, ``ss_cold`` and ``ff_hot`` (same runs): the goal needs the bias at its operating point within microseconds, at a tuning current of 6 to 8 nA and with no static current while ``en`` is low.
+
+**Attempts at the goal.** Three trials were run on the schematic at the three corners, each with the settle and power-up benches (runs: ``signoff sim signoff/biquad.toml settle powerup --schematic -j 2`` with the trial's netlists in place of the rendered ones). None is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - settle at 1 kHz (us), tt / ss_cold / ff_hot
+     - settle at 10 kHz (us)
+     - disable (us)
+     - supply with en low (nA)
+   * - 1: ``n1`` and ``vout`` held at ``vin`` while ``en`` is low by two ``nfet_01v8`` W 0.42 L 1 switches in ``lpf_biquad``, gated by an inverter of ``en`` there; MEOUT removed
+     - 546.5 / 954.8 / 1500
+     - 80.5 / 118.2 / 198.5
+     - 18 (never) at every corner
+     - 0.119 / 0.066 / 4.83
+   * - 2: attempt 1 with ``s`` of each transconductor held at vss while ``en`` is low (``nfet_01v8`` W 0.42 L 1)
+     - 555.2 / 961.6 / 693.7
+     - 81.4 / 118.8 / 115.1
+     - 18 (never) at every corner
+     - 0.123 / 0.069 / 12.16
+   * - 3: MEOUT kept; a pulse ``x`` after the edge, precharged while ``en`` is low and discharged by a W 2 L 8 copy of ibias into a 4 x 4 um MOS capacitor; during it ``n1`` and ``vout`` held at ``vin`` through switches in series gated by ``en`` and ``x``, ``s`` pulled to vss, and ``vbp``, ``vcp`` and ``vbl`` pulled by 1, 1 and 2 further W 8 L 4 copies of ibias; ``vbn`` lifted at the edge by an 11 x 11 um MOS capacitor on ``en``
+     - 524.9 / 413.9 / 339.5
+     - 97.2 / 63.2 / 55.4
+     - 0.478 / 0.518 / 0.432
+     - 0.145 / 0.077 / 5.70
+
+Attempt 1 starts both nodes in the band, but they float once ``en`` rises, and the bias start of the table above still takes 0.5 to 2 ms. At ``ff_hot`` the leakage of the output stages lifts both nodes for a millisecond (``vout`` reaches 0.47 V), and while ``en`` is low it flows into ``vin`` through the held nodes, 3.0 nA there against 0.018 nA at ``tt``. The attempt also changes what ``disable_time`` measures: ``vout`` no longer falls to vss, so the row reads 18 us, and it cannot hold without another definition of the disabled state. Attempt 2 removes the start of ``s`` at vdd, which brings ``ff_hot`` to 694 us, but it gives the leakage of MP0 (3.7 nA in each transconductor at ``ff_hot``) a path, and the supply with ``en`` low reads 12.2 nA against the 10 nA of ``off_current``. Attempt 3 keeps every other row of the two benches, with power-up settling of 118 to 173 us (20 us ramp) and 6.9 to 79.5 us (2 ms ramp), and misses the goal at ``tt`` by 25 us. It needs 26 devices, about 400 um2 of gate, and a new port on ``lpf_bias`` and ``gm_ota``, and its figures hang on the pulse's length against each line's swing, which differs threefold over the corners: pulling ``s`` down during a second, shorter pulse gave 420, 341 and 926 us (runs: the 1 kHz deck above), because the boosted ``vbp`` then holds the tail at five times its current at ``ff_hot`` long after the lines arrive. A line that overshoots or falls short of its operating point returns with its own time constant C n U_T / I, about 60 us for ``vbl`` at ``tt`` (about 6 pF from its slew in the table's run, 3.4 nA), so no fixed boost serves the three corners at once.
 
 **Disable.** Last, the settle bench starts once more from the en-high operating point at the 10 kHz point, lowers ``en`` at 2 us in 0.1 us and runs to 20 us in steps of 2 ns. ``disable_us`` is the time from the edge to the last entry of ``vout`` into the band of 1 % of its en-high value around vss, and the record's length after the edge when it never enters or when the search did not reach the point. The project's stretch row ``disable_time`` bounds it at 5 us, 1 % of the enable row's 500 us, and a goal gates it; it was added for the enable inverters, which every other bench sees only in a static state (section Random fault draw of the design review). On the extracted block (run: ``signoff run signoff/biquad.toml`` on the work tree of the commit that adds the row) it is 0.518, 0.556 and 0.473 us at ``tt``, ``ss_cold`` and ``ff_hot``. A second simulation of MEOUT alone (``nfet_01v8`` W 0.42 L 1, its gate stepped to 1.4 V in 0.1 us, discharging C2's 5.53 pF and the 0.5 pF load from 0.2453 V, ``tt``) takes 0.486 us against 0.484 us for the block on the schematic (run: ``signoff sim signoff/biquad.toml settle --schematic``): the fall is MEOUT's, and the inverter that drives its gate adds no visible delay.
 
