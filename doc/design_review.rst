@@ -188,6 +188,10 @@ Faults found while building
      - minor
      - The tune bench finds the ends at the pin from a DC sweep of the reference.
      - ``tests/test_benches.py`` (the sweep brackets both ends).
+   * - ``gm_prediction`` read 11.0, 19.4 and 11.5 % at ibias,lo at the three corners: the relation took the pair's current at the drawn tail ratio and the output copies at 1/N, where the pair carried 7.3 to 9.1 times ibias (the stack MPD carries 16 to 25 % more than a quarter of one unit, and MNP's drain sits near vdd) and the copies 0.88 to 0.97 of their conveyors.
+     - serious
+     - The kit table holds the mirrors MND to MNP, MPD to MP0 and a conveyor to its copy from one-cell sweeps, and the relation reads them at their drains' voltages (gm_ota, section Transconductance). The tuning range's low end rose from 3.04 to 3.84 nA.
+     - ``tests/test_mirrors.py`` (each mirror, the pair's current and the copies' gain against one-cell runs at the three corners, within 0.5 %); the gm bench on the schematic at the corners and crossings: -5.1 to +4.0 %, and +10.5 to +11.4 % at ibias,lo at the three ``fs_hot`` crossings, where the output fold and the V_DS0 loop lose 9 % at 85 C and 4 nA.
 
 Random fault draw
 -----------------
