@@ -716,7 +716,7 @@ def devices(design, result):
         "MIP": _device(SWITCH_P, inverter_p), "MIN": _device(SWITCH_N, switch_n),
         "MEP": _device(SWITCH_P, switch_p), "MEPL": _device(SWITCH_P, switch_p),
         "MEO1": _device(SWITCH_N, switch_n), "MEO2": _device(SWITCH_N, switch_n),
-        "MEOUT": _device(SWITCH_N, switch_n),
+        "MEOUT": _device(SWITCH_N, switch_n), "MEF": _device(SWITCH_N, switch_n),
     }
     return table
 

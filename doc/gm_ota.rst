@@ -26,7 +26,7 @@ Ports
      - gate of every NMOS copy of ibias
    * - en
      - input
-     - enable, high to run; low pulls the PMOS bias to vdd and the conveyor gates and ``out`` to vss
+     - enable, high to run; low pulls the PMOS bias to vdd and the conveyor gates and ``out`` to vss, and opens the output fold
    * - vdd, vss
      - supply
      - 1.40 V nominal, ground and substrate
@@ -70,13 +70,13 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - M3, M4, M5, M6, M5K
      - ``nfet_01v8`` W 3 L 4, N = 3; M5K ``nfet_01v8_lvt`` W 3 L 1 on ``vbc``
    * - output fold
-     - M7, M8, M7K, M8K
-     - ``pfet_01v8_lvt`` W 6 L 4, two units each, cascodes W 4 L 1
+     - M7, M8, M7K, M8K, MEF
+     - ``pfet_01v8_lvt`` W 6 L 4, two units each, cascodes W 4 L 1; MEF ``nfet_01v8`` W 0.42 L 1 from M8K to ``out``, gated by ``en``
    * - compensation
      - CC1, CC2, CS
      - ``cap_mim_m3_1`` 23.5 um square (1.12 pF) from each conveyor gate to its drain; CS five ``nfet_01v8_lvt`` W 5 L 5 at ``s`` (1.05 pF)
 
-The conveyors and their copies are regular-threshold devices, because the low-threshold nfet has an Early voltage of about 3.5 V at any length in weak inversion, which made the output conductance 5 to 8 % of Gm and the filter's DC gain error about 0.6 dB. The PMOS output mirror is cascoded for the same reason.
+The conveyors and their copies are regular-threshold devices, because the low-threshold nfet has an Early voltage of about 3.5 V at any length in weak inversion, which made the output conductance 5 to 8 % of Gm and the filter's DC gain error about 0.6 dB. The PMOS output mirror is cascoded for the same reason. Its devices stay low-threshold, since the cascodes' gate ``vcp`` leaves no room for a regular-threshold device, and when hot they leak at V_SG = 0 into ``out``, which MEOUT holds at vss while ``en`` is low; the switch MEF opens that path (lpf_biquad, section Enable and power-up).
 
 Compensation
 ------------

@@ -18,7 +18,7 @@ GM_OTA = [
             [
                 ("n", "vss", [
                     ("centroid", ["M3", "M4", "M5", "M6"], True),
-                    ("plain", ["M5K", "MIN", "MEO1", "MEO2", "MEOUT"], False),
+                    ("plain", ["M5K", "MIN", "MEO1", "MEO2", "MEF", "MEOUT"], False),
                 ]),
                 ("p", "vdd", [
                     ("centroid", ["M7", "M8"], True),

@@ -82,7 +82,10 @@ iprobe2 vss g2 dc 0 ac 0
 {{ mos("M7", "f7", "f", "vdd", "vdd") }}
 {{ mos("M8", "f8", "f", "vdd", "vdd") }}
 {{ mos("M7K", "f", "vcp", "f7", "vdd") }}
-{{ mos("M8K", "out", "vcp", "f8", "vdd") }}
+{{ mos("M8K", "fo", "vcp", "f8", "vdd") }}
+
+* the low-Vt fold leaks at V_SG = 0 when hot, so MEF opens it while en is low
+{{ mos("MEF", "fo", "en", "out", "vss") }}
 
 * Miller capacitors of the differential loop, zero of the common-mode loop at s
 {{ mim("CC1", "o1", "d1") }}
