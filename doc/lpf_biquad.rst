@@ -58,7 +58,7 @@ Bias and enable
      - vss (MEB)
      - vdd (MEP, MEPL)
      - vss (MEO1, MEO2)
-     - vss (MEOUT)
+     - vss (MEOUT), output fold open (MEF)
      - leakage
 
 With ``en`` low MES opens the pin, so the source that drives it rises out of its compliance and carries no current, and both filter nodes start from vss when ``en`` rises. The supply current with ``en`` low (the stretch row ``off_current``) is what the settle bench draws from vdd with the block disabled and its PMOS source still on the pin: the block's leakage and the source's current into the open pin; the source's reference branch, on its own supply, is not counted.
@@ -608,5 +608,12 @@ Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on t
 **Disable.** Last, the settle bench starts once more from the en-high operating point at the 10 kHz point, lowers ``en`` at 2 us in 0.1 us and runs to 20 us in steps of 2 ns. ``disable_us`` is the time from the edge to the last entry of ``vout`` into the band of 1 % of its en-high value around vss, and the record's length after the edge when it never enters or when the search did not reach the point. The project's stretch row ``disable_time`` bounds it at 5 us, 1 % of the enable row's 500 us, and a goal gates it; it was added for the enable inverters, which every other bench sees only in a static state (section Random fault draw of the design review). On the extracted block (run: ``signoff run signoff/biquad.toml`` on the work tree of the commit that adds the row) it is 0.518, 0.556 and 0.473 us at ``tt``, ``ss_cold`` and ``ff_hot``. A second simulation of MEOUT alone (``nfet_01v8`` W 0.42 L 1, its gate stepped to 1.4 V in 0.1 us, discharging C2's 5.53 pF and the 0.5 pF load from 0.2453 V, ``tt``) takes 0.486 us against 0.484 us for the block on the schematic (run: ``signoff sim signoff/biquad.toml settle --schematic``): the fall is MEOUT's, and the inverter that drives its gate adds no visible delay.
 
 **Off current.** With ``en`` low the PMOS switch MES, gated by the inverted ``en``, opens the pin, and MEN holds the diodes' top ``vbc`` at vss; the source that feeds the pin rises out of its compliance and carries no current (review finding 19). The figure counts what the settle bench draws from vdd with the block disabled: the block's leakage and the source's current into the open pin, not the source's reference branch, which sits on its own supply. It is taken at the 10 kHz point from the second point of a DC sweep. Before the switch, MEN pulled the pin itself to vss, and the figure counted the tuning current, 60 to 88 nA. The first trial of the switch kept the Miller ratio 1.7, and its new draws put one sample at 10.34 % on ``tuning_linearity``; the ratio is now 1.6 (gm_ota, sections Compensation and Supply current).
+
+The output fold of each transconductor leaked as well, and put the hot ``fs`` crossings over the row: 14.7 nA at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh`` on the extracted block, against 0.12 nA at ``tt``. A DC sweep of the settle deck with ``en`` low at ``fs_hot_lh``, device currents saved, on the schematic, read 14.33 nA in all: 4.93 nA of each transconductor flowed from vdd through M8 and its cascode M8K into ``out``, which MEOUT holds at vss, and the TIA loads MSA, MSB and MSC leaked 0.54 nA per branch, 2.17 nA per transconductor, into the folding mirrors and MEO1 and MEO2. With ``en`` low the fold's gate ``f`` already sits at vdd and ``vcp`` 2.5 mV below it, so both low-threshold devices leak at V_SG = 0 when hot; pulling ``f``, then ``vcp``, to vdd while disabled left 14.3 and 14.2 nA. Two mends were tried:
+
+1. A regular-threshold cascode, ``pfet_01v8`` W 4 L 1, for M7K and M8K. Its |V_T| is 1.13, 1.01, 0.91 and 0.88 V at ``ss_cold``, ``tt``, ``ff_hot`` and ``fs_hot_lh``, where ``vcp`` lies only 0.27 to 0.87 V below vdd at the two band points, so the fold carried no current at any of these corners and ``f`` fell to vss (operating points of the settle deck with ``en`` high on the schematic).
+2. The committed design: the switch MEF, ``nfet_01v8`` W 0.42 L 1 as the other enable switches, between M8K and ``out``, gated by ``en``. With ``en`` high it carries the output branch with at most 6 mV across it (``fs_hot_lh``, 10 kHz point), at the cascode's drain, where M8K keeps at least 0.71 V at ``ss_cold``, ``tt``, ``ff_hot`` and ``fs_hot_lh``; with ``en`` low the node between them rises to vdd and the fold carries about 2 pA. The diode side needs no switch, since M5 is off with ``en`` low and ``f`` rises to vdd.
+
+With MEF the same sweep reads 4.47 nA, of which the TIA loads are 4.34 nA. The crossings study on the schematic (run: ``boxtune crossings designs/wurx_lpf.sizing.toml --only fs_hot fs_hot_hl fs_hot_lh``) gives 4.465, 4.463 and 4.469 nA at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh``, and the same study on the extracted block of the sign-off run below (``--netlist build/signoff/biquad/netlists/lpf_biquad.spice``) 4.705, 4.702 and 4.708 nA there (14.673, 14.670 and 14.676 before), 1.969 to 1.983 nA at the ``ff_hot`` corner and crossings (5.05 to 5.08 before), 0.384 to 0.389 nA at the ``sf_hot`` crossings and 0.075 nA or less at every cold one; every binding row holds at all 20. The sign-off run (``signoff run signoff/biquad.toml`` on the commit that adds MEF) reads 0.105, 0.062 and 1.983 nA at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block (0.120, 0.064 and 5.08 before). Against the run of the commit that draws the pair at L 9 um, the cut-off, gain, THD, supply current, noise and ``gm_prediction`` move by 0.16 % or less at the corners, the notch by 0.2 dB, and the law at the corners from 2.13 to 2.15 % at worst. MEF changes the extracted netlist and with it every sample's draw: over the ten samples the law is 2.19 to 4.04 % (1.98 to 9.17 before), the output offset -9.4 to +22.9 mV (-36.2 to +12.6) and THD 0.55 % at worst (0.60). The node between M8K and MEF, charged to vdd while ``en`` is low, and the edge of ``en`` coupled through MEF lift ``vout`` by about 2.6 mV when ``en`` rises (``tt``, extracted), and at the 1 kHz point the common source ``s`` of both pairs steps up by about 150 mV some 1 ms after the edge, in both designs, which kicks ``vout`` by 3.5 mV in place of 1.2 mV at ``tt``; ``enable_settling_1khz`` there moves from 903 to 1221 us, a goal that was missed before at ``ff_hot`` and stays so. The cell keeps its size, since MEF stands in the row of the other enable switches.
 
 **Fault.** ``tests/faults/stuck_conveyors.patch`` ties the gates of MEO1 and MEO2 to vdd, so the conveyors' gates stay at vss after ``en`` rises. The patched block passes no signal, so at both band points the search keeps the end of its AC sweep, 10 MHz, as the cut-off, the post script reads the points as not reached, and ``enable_settling`` reads 1500 us at every corner: the fault is caught in every sign-off run. ``tests/test_settle_deck.py`` runs the settle deck on a stand-in that passes no signal; the tune deck on the same stand-in stops at a DC sweep of zero width, a listed miss there.
