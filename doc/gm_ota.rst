@@ -59,7 +59,7 @@ Sizes are those of the committed sizing, ``designs/wurx_lpf.sizing.toml``, which
      - ``nfet_01v8_lvt`` W 9 L 8, two units each, MC four
    * - TIA loads
      - MSA, MSB, MSC, MPL, MNL
-     - ``pfet_01v8_lvt`` W 18.8 L 20, two in series, 1.25 ibias each (MSC twice); MPL W 7.52 L 20, two in series, at 0.5 ibias from MNL (``nfet_01v8_lvt`` W 8 L 4, two in series)
+     - ``pfet_01v8_lvt`` W 18.8 L 12, two in series, 1.25 ibias each (MSC twice); MPL W 7.52 L 12, two in series, at 0.5 ibias from MNL (``nfet_01v8_lvt`` W 8 L 4, two in series)
    * - cascode bias
      - MNC, MCD
      - ``nfet_01v8_lvt`` W 8 L 4 and ``pfet_01v8_lvt`` W 0.42 L 8, four in series each, 0.25 ibias
@@ -599,4 +599,8 @@ With the pair at L 9, R_T in nine segments and the Miller ratio 1.65 (lpf_biquad
 Layout
 ------
 
-``boxtune layout`` draws the cell from the committed sizing as a block of 145.115 by 101.395 um (14,714 um2, over the project's goal of 12,000 um2; 145.645 by 98.075 um with the pair at L 8 and R_T in eight segments, 142.24 by 96.905 um before the supply work). R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates; the band above keeps 0.85 um from the snake's poly, so that the n tap of a p row clears the resistor implant (rpm.3, rpm.6 and nsd.5a), which the longer R_T of the tail ratio 9 put under the tap. Beside it stand the NMOS copies with CS, the fold mirrors with MNC, and the triode pair. Full-width device rows above hold the conveyors with the output fold and switches, the tail MP0 with MPD, the TIA inputs with the I_T copy and the fold and split cascodes, and the TIA loads as a two-row mirrored array. The triode pair (M1 M2 M2 M1), the TIA inputs, the fold mirrors, MP0/MPD and M3 to M6 stand in common centroid with a dummy at each end of their group. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre. MPL, now W 7.52 um, stands on the rail of the W 18.8 um loads, so its gates lie 5.64 um below their centre; a gradient there moves all three loads together, and the test of the array's centroid in both directions stands as a listed miss. Every port leaves on met3 at the right edge and is labelled there.
+``boxtune layout`` draws the cell from the committed sizing as a block of 132.575 by 89.14 um (11,818 um2, within the project's goal of 12,000 um2; 145.115 by 101.395 um, 14,714 um2, with the loads at L 20 and every group in one row, 145.645 by 98.075 um with the pair at L 8 and R_T in eight segments, 142.24 by 96.905 um before the supply work). The project's test holds the cell within 1.5 times as wide as high, so that the block stacks the two transconductors beside a capacitor array of its height, and a single row of MP0 and MPD alone is 141.6 um long, which would leave the cell no more than 94 um high.
+
+R_T is one serpentine at the bottom left with CC1 and CC2 side by side above it, where no met3 or met4 passes under the plates; the band above keeps 0.85 um from the snake's poly, so that the n tap of a p row clears the resistor implant (rpm.3, rpm.6 and nsd.5a). Beside it stand, from the bottom, the NMOS copies, the fold mirrors, the conveyors with their copies, CS and the triode pair. The next band holds MP0 and MPD as a two-row array beside the I_T copy with MNC and the NMOS switches. The top band holds the TIA loads as a two-row array and beside it the TIA inputs as a two-row array, the output fold with the PMOS switches, the fold and split cascodes, and MCD. The triode pair (M1 M2 M2 M1), the fold mirrors and M3 to M6 stand in common centroid in one row with a dummy at each end of their group. The arrays of MP0 with MPD and of the TIA inputs mirror their two rows and end each row in a dummy at both sides, so that every device of the group has its centroid at the array's centre in both directions. The TIA load rows end in a full dummy at one end and half of MPL at the other, so MSA, MSB and MSC all stand inside the array and share its centre. MPL, W 7.52 um, stands on the rail of the W 18.8 um loads, so its gates lie 5.64 um below their centre; a gradient there moves all three loads together, and the test of the array's centroid in both directions stands as a listed miss. Every port leaves on met3 at the right edge and is labelled there.
+
+Of the 14,714 um2 of the cell with the loads at L 20, the TIA loads took 3,429 um2 of device rows (gate area 3,008 um2) and MPL beside them 856 um2, the dummies 1,559 um2, the TIA inputs 730 um2, the NMOS copies 736 um2, MP0 and MPD 910 um2 and R_T 1,905 um2, under which CC1 and CC2 need no area of their own; the rows and R_T summed to about 12,050 um2, so no floorplan of those sizes reached the goal. The loads at L 12 in place of L 20, still W 18.8 um so that MPL keeps its width bin, shorten the load array from 125.0 to 77.0 um, which leaves room beside it for the TIA inputs. Their gate area falls by 40 %, which the sizing's offset budget counts as 0.415 in place of 0.311 mV of the TIA's common-mode offset (0.661 mV in all) and 16.77 in place of 16.15 mV for one sigma of the input offset of one transconductor at ``tt``, 1 kHz. On the schematic (the sign-off benches with ``--schematic`` and the rows' samples) the change moved the output noise at the 1 kHz point from 441.8, 263.1 and 671.3 to 442.5, 263.3 and 672.3 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``, ``gm_prediction`` from 19.14 to 19.17 %, and the loops' margin at the top of ``tt`` from 65.3 to 64.4 degrees. A tail MP0 of W 4.5 L 6 units, which fits one row, was tried first: it lifts I_0 at the same ibias by about 4 % against MPD, and with it the factor (V_ov - V_DS0) / V_DS0 on the TIA's noise, so the output noise at the 1 kHz point rose by 7.7 to 8.0 % at every corner (20 % with W 3 L 4 units at ``tt``), and MP0 keeps its W 6 L 8 units. On the extracted block (run: ``signoff run signoff/biquad.toml`` on the commit that draws the loads at L 12 um) every row holds: THD at worst 0.699 % at ``ff_hot`` (0.745 % before), ``gm_prediction`` up to 19.40 % (19.38 %), supply current at the 10 kHz point 3.58 uA at ``ff_hot``, the tuning law 1.82 to 4.33 % over the ten samples (up to 9.17 %), the output offset -30.1 to +35.8 mV over the samples (-36.2 to +12.6 mV, a new draw of the extracted netlist's order), output noise at the 1 kHz point 408.4, 247.5 and 613.7 uVrms (407.7, 247.2 and 612.5), and the block 40,709 um2.

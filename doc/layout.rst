@@ -57,7 +57,7 @@ A leaf's floorplan is a list of bands from the bottom of the cell. A band holds 
 - ``plain`` places each device's units in list order.
 - ``centroid`` mirrors the units about the middle of the group. Half of each device's units go to the left in turns, the device with most units first, and are mirrored to the right, so that M1 and M2 of two units each stand M1 M2 M2 M1. Devices with an odd count place their odd unit in the middle, the first two of them outermost and the next two inside those.
 
-With dummies set, the group takes a dummy at each end, of the model, W and L of its neighbour and with all four terminals on the segment's body net. A unit of a device with ``stack`` above one is its series devices side by side. A row may instead be an array, (``"array"``, kind, body, devices, end), which fills two rows of one segment each. Each device of an array needs an even number of transistors and the end device one in each row. The lower row holds a dummy, the devices in centroid order and the end device, the upper row the same order reversed with the dummy at its other end, and each row takes alternate transistors, so a stack of two stands one level in each row. A floorplan that leaves out a device of the schematic is refused, and so is one whose local wiring shorts two nets.
+With dummies set, the group takes a dummy at each end, of the model, W and L of its neighbour and with all four terminals on the segment's body net. A unit of a device with ``stack`` above one is its series devices side by side. A row may instead be an array, (``"array"``, kind, body, devices, end), which fills two rows of one segment each. Each device of an array needs an even number of transistors and the end device one in each row. The lower row holds a dummy, the devices in centroid order and the end device, the upper row the same order reversed with the dummy at its other end, and each row takes alternate transistors, so a stack of two stands one level in each row. An array without an end device (end ``None``) takes a dummy at both ends of each row instead. A floorplan that leaves out a device of the schematic is refused, and so is one whose local wiring shorts two nets.
 
 Within a segment the devices stand as close as two rules allow, with the source column of one device ``COLUMN_PITCH`` (0.5 um) from the drain column of the next and diffusions ``DIFF_SPACE`` (0.28 um) apart. Segments of a row keep ``SEGMENT_GAP``, 1.8 um between two p segments and 0.8 um between an n and a p segment, and n segments abut. A gate shorter than ``SHORTEST_GATE`` (0.72 um) is refused, because it leaves no room for a via1 on its contact.
 

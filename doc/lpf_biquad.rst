@@ -71,7 +71,7 @@ C1 and C2 are built from equal ``cap_mim_m3_1`` units of 15.7 um (0.502 pF at th
 Layout
 ------
 
-Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing (run: ``make layout`` on the commit that draws the pair at L 9 um):
+Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing (run: ``make layout`` on the commit that draws the TIA loads at L 12 um):
 
 .. list-table::
    :header-rows: 1
@@ -85,15 +85,15 @@ Cell sizes from the GDS that ``boxtune layout`` writes from the committed sizing
      - 9.50
      - 282
    * - gm_ota
-     - 145.115
-     - 101.395
-     - 14,714
+     - 132.575
+     - 89.14
+     - 11,818
    * - lpf_biquad
-     - 239.485
-     - 203.795
-     - 48,806
+     - 226.945
+     - 179.38
+     - 40,709
 
-The two transconductors are stacked at the left in one orientation, a 6.5 um routing channel runs to their right, the capacitor array sits right of the channel and the bias cell above the array. The specification's area row allows 50,000 um2 and the project's goal for ``gm_ota`` 12,000 um2. DRC, LVS and extraction of all three cells pass in ``signoff run signoff/biquad.toml``.
+The two transconductors are stacked at the left in one orientation, a 6.5 um routing channel runs to their right, the capacitor array sits right of the channel and the bias cell above the array. The specification's area row allows 50,000 um2 and the project's goal for ``gm_ota`` 12,000 um2, and both hold (gm_ota, section Layout). DRC, LVS and extraction of all three cells pass in ``signoff run signoff/biquad.toml``.
 
 Extraction adds about 20 fF per MIM unit, the overlap of met4 on met3 at every top plate, which puts C1 and C2 about 4 % high, and 61 fF from ``n1`` to ``vout`` through the fringe of the met5 straps, a feedthrough zero near 130 fc.
 

@@ -71,9 +71,6 @@ def test_block_is_near_square(drawn):
     assert max(width, height) / min(width, height) < 1.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the resize for the offset (gm_ota, section Offset and "
-                                       "window), the bias branches of the supply work (section Supply current) and the L 9 pair of the noise work, "
-                                       "gm_ota is drawn at 145.115 x 101.395 um, 14,714 um2, over the 12,000 um2 goal")
 def test_block_is_within_its_area_goal(drawn):
     width, height = gm_ota_bounds(drawn)
     assert width * height <= 12000

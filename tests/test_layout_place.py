@@ -47,16 +47,24 @@ def test_groups_are_drawn_with_end_dummies(drawn, names):
     assert all(not devices[index].name.startswith("xdummy_") for index in range(group[0], group[-1] + 1))
 
 
-@pytest.mark.parametrize("names", [["MA", "MB", "MC"], ["M1", "M2"]])
+@pytest.mark.parametrize("names", [["MA", "MB", "MC"], ["M1", "M2"], ["MP0", "MPD"]])
 def test_drawn_groups_are_common_centroid(drawn, names):
     bands, _ = drawn
-    devices = [device for device in segment_of(bands, names[0]).devices
-               if device.name.split("_")[0][1:].upper() in names]
-    xs = {}
-    for device in devices:
-        xs.setdefault(device.name.split("_")[0], []).append(device.x)
-    centres = {name: sum(values) / len(values) for name, values in xs.items()}
-    assert max(centres.values()) - min(centres.values()) < 2
+    places = {}
+    for row in place.rows_of(bands):
+        for segment in row.segments:
+            for device in segment.devices:
+                if device.name.split("_")[0][1:].upper() in names:
+                    places.setdefault(device.name.split("_")[0], []).append((device.x, device.gate_y))
+    centres = [(sum(x for x, _ in found) / len(found), sum(y for _, y in found) / len(found))
+               for found in places.values()]
+    assert max(x for x, _ in centres) - min(x for x, _ in centres) < 2
+    assert max(y for _, y in centres) - min(y for _, y in centres) < 2
+
+
+def test_array_without_an_end_device_has_a_dummy_at_both_ends_of_each_row():
+    assert place.array_rows({"MC": 2, "MA": 1, "MB": 1}, None) == [
+        ["dummy", "MC", "MA", "MB", "MC", "dummy"], ["dummy", "MC", "MB", "MA", "MC", "dummy"]]
 
 
 def load_array_centres(drawn):

@@ -79,7 +79,11 @@ def centroid(counts):
 
 
 def array_rows(slots, end):
-    """Two rows in mirror order, so that every device has its centroid at the array's centre."""
+    """Two rows in mirror order, so that every device has its centroid at the array's centre; without an end
+    device each row ends in a dummy at both sides."""
+    if end is None:
+        sequence = centroid(slots)
+        return [["dummy"] + sequence + ["dummy"], ["dummy"] + sequence[::-1] + ["dummy"]]
     sequence = centroid(slots) + [end]
     return [["dummy"] + sequence, sequence[::-1] + ["dummy"]]
 
@@ -131,18 +135,18 @@ class Builder:
 
     def array(self, kind, body, names, end):
         slots = {}
-        for name in names + [end]:
+        for name in names + [end] * (end is not None):
             total = len(self.instances.get(name, [])) or self.spec(name)["units"]
             if total % 2:
                 raise LayoutError(f"the two-row array needs an even number of {name} devices, not {total}")
             slots[name] = total // 2
-        end_slots = slots.pop(end)
-        if end_slots != 1:
+        if end is not None and slots.pop(end) != 1:
             raise LayoutError(f"{end} must have one device in each row of the array")
         orders = array_rows(slots, end)
 
         # each row takes alternate devices, so a stack of two stands one level in each row
-        devices = {name: self.take(name, 2 * count) for name, count in {**slots, end: 1}.items()}
+        ends = {end: 1} if end is not None else {}
+        devices = {name: self.take(name, 2 * count) for name, count in {**slots, **ends}.items()}
         rows = []
         for index, order in enumerate(orders):
             taken = {name: iter(found[index::2]) for name, found in devices.items()}
