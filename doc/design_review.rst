@@ -223,3 +223,76 @@ A random fault draw, run outside CI on the schematic netlists of project commit 
      - every row within 0.5 %, ``disable_time`` included; no bench measures how fast the supply current falls after ``en`` falls, which this inverter starts
 
 The enable inverters were static in every bench of the draw. The settle bench now also lowers ``en`` at the 10 kHz point and measures ``disable_us``, the time until ``vout`` is within 1 % of its en-high value from vss, under the project's stretch row ``disable_time`` (at most 5 us, 1 % of the enable row's 500 us) and its goal (lpf_biquad, section Enable and power-up). The draw's own run found two more faults caught outside the tune bench, which need no row and were not run again here: every unit of MP0 halved failed ``gm_prediction``, and ``xmnl_0`` halved voided the tune runs.
+
+**Draw of seed 20261225.** A second draw took one drawn device at a time at half the width of a whole device, or at twice its length where half the width has no model (the devices of W 0.42 um), and ran the tune, thd, gm and settle benches on the schematic at ``tt``, ``ss_cold`` and ``ff_hot``. It caught three of its first six faults. The other three survived, all in the enable path, and its seventh fault ran two tune samples for more than 20 minutes each. Each of these four was applied again to its instance line in a scratch copy of the schematic netlists of project commit d6bd642 (a fault in ``gm_ota`` reaches both transconductors), and the benches that it can move ran beside the same runs on the unchanged netlists (runs: ``signoff sim signoff/biquad.toml BENCH --schematic``). An enable-path fault ran ``settle`` and ``powerup`` at the three corners, ``settle`` with the 10 mismatch samples at ``tt`` (``--corner tt --samples 10``) and one ``tune`` at ``tt`` for the static rows; the fold mirror ran the loop-gain analysis on a sizing with the same fault, ``gm`` and ``tune`` at the three corners.
+
+The kit's own spread of a row is taken from the unchanged block in two ways: the standard deviation over the 10 mismatch samples at ``tt``, and the span of the row's worst value over the three corners. A row judged at the corners alone takes its figure in each sample (runs: ``signoff sim signoff/biquad.toml settle --schematic --corner tt --samples 10``, and the same with ``powerup`` and with ``gm``); ``tuning_linearity_corners``, ``thd`` and ``dc_gain`` take the samples of their mismatch rows. A survivor that moves no row by more than that spread is tolerated and stays in ``signoff/pending`` as a ``draw:`` row, beside three attempts to make a row that the design must already meet catch it. Where a fault moves a figure of ``off_current`` in one sample by 0.4 to 0.5 pA, the other samples of the same run move by less than 0.1 pA: ngspice's default absolute current tolerance, 1 pA, which the benches keep, bounds what that row resolves at ``tt`` (0.121 nA, samples 0.1205 to 0.1217 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by, or the row it stands under
+     - figures (unchanged, then with the fault; limit)
+     - kit's spread (sigma over the samples; span over the corners) against the largest move
+     - attempts
+   * - gm_ota ``xmin``, the enable inverter's NMOS (``nfet_01v8`` W 0.42 L 1) at L 2 um
+     - ``draw:gm_ota.xmin``; tolerated
+     - ``disable_time`` 0.5178 to 0.5180 us at ``ss_cold`` (5); ``enable_settling`` 247.68 to 247.69 us at ``ff_hot`` (500); ``enable_settling_1khz`` 879.0 to 879.6 us at ``tt`` (goal 500); ``powerup_settling_fast`` 175.02 to 175.00 us at ``ss_cold`` (500); ``off_current`` 4.854 nA either way at ``ff_hot`` (10); the tune at ``tt`` within 0.2 % on every row
+     - ``disable_time`` 0.0070; 0.087 us against 0.0003 us. ``enable_settling`` 18.1; 114.2 us against 0.11 us (a sample). ``enable_settling_1khz`` 186; 621 us against 0.58 us. Both power-up rows 14.8 and 15.9; 48.3 and 68.1 us against 0.04 us. ``off_current`` 0.39 pA; 4.79 nA against 0.09 pA at the corners and 0.43 pA in sample 9
+     - (1) settle with the 10 samples at ``tt``, both edges: 0.11 us on ``enable_settling``, 0.0003 us on ``disable_time``; (2) powerup at the three corners, where ``en`` rises with the supply and MIN alone releases the conveyors' gates and the output: at most 0.04 us; (3) settle at the crossings ``sf_cold`` and ``ss_cold_hl`` (1.33 V, -40 C, the slow NMOS): 187.38 to 187.39 and 195.09 to 195.06 us to enable, 0.3981 to 0.3983 and 0.4295 to 0.4297 us to disable
+   * - lpf_bias ``xmen``, the NMOS that grounds ``vbc`` while disabled (``nfet_01v8`` W 0.42 L 1) at L 2 um
+     - ``draw:lpf_bias.xmen``; tolerated
+     - ``disable_time`` 0.5178 to 0.5180 us at ``ss_cold`` (5); ``enable_settling`` 247.68 to 247.71 us at ``ff_hot`` (500); ``powerup_settling_fast`` 175.02 us either way at ``ss_cold`` (500); ``off_current`` 4.8538 to 4.8541 nA at ``ff_hot`` (10); the tune at ``tt`` within 0.6 % on every row (``tuning_linearity_corners`` 2.447 to 2.433 %)
+     - ``disable_time`` 0.0070; 0.087 us against 0.0002 us. ``enable_settling`` 18.1; 114.2 us against 0.18 us (a sample). ``enable_settling_1khz`` 186; 621 us against 0.28 us. Power-up rows 14.8 and 15.9; 48.3 and 68.1 us against 0.11 us. ``off_current`` 0.39 pA; 4.79 nA against 0.30 pA at ``ff_hot`` and 0.53 pA in sample 7. ``tuning_linearity_corners`` 0.94; 0.70 % against 0.014 %
+     - (1) settle with the 10 samples at ``tt``, whose disable edge MEN ends by discharging ``vbc``: 0.18 us to enable, 0.0002 us to disable; (2) powerup at the three corners: at most 0.11 us; (3) settle at ``sf_cold`` and ``ss_cold_hl``, where MEN is slowest: 187.38 to 187.19 and 195.09 to 195.12 us to enable, 0.4295 to 0.4299 us to disable, 64.1 to 64.2 pA with ``en`` low
+   * - lpf_bias ``xmes``, the PMOS that opens the tuning pin while disabled (``pfet_01v8`` W 0.42 L 1) at L 2 um
+     - ``draw:lpf_bias.xmes``; tolerated
+     - ``enable_settling`` 247.68 to 247.73 us at ``ff_hot`` (500); ``enable_settling_1khz`` 879.0 to 877.0 us at ``tt`` (goal 500); ``disable_time`` 0.5178 us either way at ``ss_cold`` (5); ``powerup_settling_slow`` 81.71 to 81.56 us at ``ss_cold`` (500); the tune at ``tt``: ``tuning_high`` 17.584 to 17.587 kHz, the rest within 0.2 %
+     - ``enable_settling`` 18.1; 114.2 us against 0.17 us (a sample). ``enable_settling_1khz`` 186; 621 us against 2.0 us. ``disable_time`` 0.0070; 0.087 us against 0.00006 us. Power-up rows 14.8 and 15.9; 48.3 and 68.1 us against 0.16 us. ``off_current`` 0.39 pA; 4.79 nA against 0.02 pA at the corners and 0.43 pA in sample 7. ``tuning_high`` 0.34; 3.90 kHz against 0.003 kHz
+     - (1) settle with the 10 samples at ``tt``, whose enable edge reconnects the pin through MES: at most 0.17 us; (2) powerup at the three corners, the pin fed through MES as the supply rises: at most 0.16 us; (3) tune and settle at ``fs_cold`` and ``ss_cold_hl`` (1.33 V, -40 C, the slow PMOS), where MES conducts least: ``tuning_high`` 19.674 to 19.675 and 25.042 to 25.050 kHz, ``dc_gain`` within 0.0002 dB, 160.32 to 160.35 and 195.09 to 195.06 us to enable
+   * - gm_ota ``xmdb``, the TIA's fold mirror diode (``nfet_01v8`` W 2 L 8) at W 1 um
+     - ``gm_prediction``, at every corner; every row of the tune bench
+     - ``gm_prediction``: the gm bench's post script stops on V_SD of M2, which never settles after the step at ibias,hi, so the row reads no value at any corner; the figures of the deck give Gm at ibias,lo of 4.80 nS against a prediction of 24.35 nS at ``tt`` (21.97 nS unchanged), +407 % (-20 to 20), +89 % at ``ss_cold`` and 0.002 nS at ``ff_hot``. The tune bench reads no value either (below); its deck holds ``dc_gain`` at -0.885 dB at the 1 kHz point of ``tt`` and -1.208 dB at ``ff_hot`` (-0.5 to 0.5; -0.272 and -0.338 unchanged)
+     - caught
+     - none needed
+
+**The fold mirror's tune runs.** MDB is the diode of the folding mirror on the side of M2's drain. At half width MNB copies twice that branch's current into the conveyor gate ``o2``, so the TIA balances with the branch at half its share. M2's drain then sits 4 to 11 mV from M1's over the range and the corners (0 unchanged), the transconductor's output carries 4.9 nA at the 1 kHz point of ``tt``, an input offset of 136 mV against 1.4 mV, and its Gm at ibias,lo at ``tt`` falls to a fifth. The loop-gain analysis on a sizing with MDB at W 1 um, which renders the same netlist, gives the differential loop -26.9, -23.0 and -25.0 degrees of phase margin at ibias,hi at ``tt``, ``ss_cold`` and ``ff_hot`` (65.3, 80.2 and 58.1 unchanged), and at ``ff_hot`` and ibias,lo a loop gain below one at 0.1 Hz. In the upper part of the range the V_DS0 loop therefore runs in a limit cycle: after the gm bench's step at ibias,hi, V_SD of M2 swings between 234 and 291 mV at ``tt``, with a period of about 25 us. The tune bench takes each operating point from a 5 ms transient from zero (``optran``). The unchanged block takes 55 of them in 32 s of one core; with the fault each one above the middle of the range runs through the cycle in small steps, for 30 to 100 s. The search to 10 kHz does not converge either, since each transient ends at another phase of the cycle: at ``ss_cold`` its first four steps gave 8.88, 10.18, 7.64 and 9.88 kHz, with the gain at 10 Hz at -0.20, -0.19, +0.54 and -0.21 dB. signoff's time-out stopped the run at ``ss_cold`` at 30 minutes, still in that search. The runs at ``tt`` and ``ff_hot`` ended after 26.5 and 12.4 minutes, and the tune bench's post script voided both, because the operating point at the 10 kHz end lay 4.57 and 4.63 mV from the DC sweep's state. The draw's two tune samples of more than 20 minutes were runs of this kind. The fault is caught by ``gm_prediction`` in 13 s of a gm run at any corner, and every tune row reads no value; the time-out is not needed to catch it (runs: ``signoff sim signoff/biquad.toml gm --schematic`` and ``tune --schematic`` at the three corners, and ``boxtune loops`` on the patched sizing).
+
+**The earlier draw's survivors on the present design.** The five ``draw:`` rows of the first draw were run again on the netlists of project commit d6bd642, each with the benches of the rows that it moved, to compare its moves with the kit's spread taken as above. Only ``gm_ota.xcc1_0`` moves rows by more than that spread; the C1 units move two rows by about one sigma of the samples, away from their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row it stands under
+     - figures (unchanged, then with the fault; limit)
+     - kit's spread (sigma over the samples; span over the corners) against the largest move
+     - attempts
+   * - gm_ota ``xcc1_0``, CC1 at W 11.75 um
+     - ``draw:gm_ota.xcc1_0``; not tolerated, and caught by no row
+     - ``vsd_overshoot`` 0.59, 2.52 and 0.03 % to 15.69, 11.79 and 14.54 % at ``tt``, ``ss_cold`` and ``ff_hot`` (25); ``tuning_linearity_corners`` 2.45, 2.55 and 1.84 % to 4.25, 4.45 and 5.31 % (10); ``tuning_linearity`` at most 4.62 to at most 5.78 % over the samples (10); ``powerup_settling_fast`` 175.0 to 241.1 us and ``powerup_settling_slow`` 81.7 to 147.8 us at ``ss_cold`` (500); the differential loop's phase margin at ibias,hi 65.3, 80.2 and 58.1 to 15.1, 23.1 and 12.9 degrees
+     - ``vsd_overshoot`` 0.53 % (30 samples); 2.49 % against 15.1 % at a corner and 22.6 % in a sample. ``tuning_linearity`` 0.94 %; 0.70 % against 3.5 %. ``powerup_settling_fast`` 14.8; 48.3 us and ``powerup_settling_slow`` 15.9; 68.1 us against 66.0 us
+     - (1) gm at the three corners and with the 10 samples at ``tt``: 15.69 % and 24.54 % in sample 4; (2) gm with 30 samples at ``tt``: 6.70 to 24.54 %, none past 25 (0.04 to 1.90 % unchanged); (3) gm at the three corners at 1.33 V: 16.63 % at ``tt``. Tune at the corners with the rows' samples, and powerup at the corners, hold every row that the unchanged block holds. The loop-gain check of ``tests/test_loops.py`` (60 degrees at ``tt``, 45 elsewhere) fails on a sizing with CC1 at half width, but it renders the cell from the sizing and sees no drawn netlist
+   * - lpf_biquad ``xc1_3``, one of 24 C1 units at W 7.85 um, C1 2.1 % low
+     - ``draw:lpf_biquad.xc1_3``; tolerated
+     - ``tuning_high`` 17.58, 19.52 and 15.62 kHz to 17.96, 19.93 and 15.95 kHz (at least 10); ``tuning_low`` 0.577 to 0.589 kHz at ``ss_cold`` (at most 1); ``thd`` 0.424 to 0.456 % at ``ss_cold`` (1); ``tuning_linearity`` at most 4.62 to at most 4.70 % (10); ``enable_settling`` 247.7 to 251.2 us at ``ff_hot`` (500)
+     - Toward a limit: ``tuning_low`` 0.040; 0.185 kHz against 0.018 kHz (a sample), ``thd`` 0.154; 0.376 % against 0.037 % (a sample), ``tuning_linearity`` 0.94 % against 0.23 % in a sample, ``enable_settling`` 18.1; 114.2 us against 3.5 us, ``enable_settling_1khz`` 186; 621 us against 25 us. Away from a limit: ``tuning_high`` 0.34; 3.90 kHz against 0.41 kHz and ``supply_current`` 0.065; 1.18 uA against 0.068 uA, about one sigma
+     - (1) tune and thd at the three corners with the rows' samples; (2) tune and thd at ``fs_hot_lh`` and ``ff_hot_lh``, the crossings nearest the ``thd``, ``dc_gain`` and ``tuning_high`` limits in the crossings study: ``thd`` 0.912 to 0.908 % and 0.797 to 0.793 %, ``tuning_high`` 11.01 to 11.24 and 12.14 to 12.39 kHz; (3) settle and powerup at the three corners: at most 3.5 us to enable at 10 kHz and 2.7 us to power up
+   * - lpf_biquad ``xc1_10``, the same in another unit
+     - ``draw:lpf_biquad.xc1_10``; tolerated
+     - as ``xc1_3``: the tune at ``tt`` gives ``tuning_high`` 17.958 against 17.955 kHz and ``tuning_linearity_corners`` 2.595 against 2.588 %, since the schematic holds no position
+     - as ``xc1_3``
+     - (1) to (3) as ``xc1_3``, whose netlists differ from these only in which of the 24 parallel units carries the fault
+   * - gm_ota ``xmip_0``, the enable inverter's PMOS at W 0.42 um
+     - ``draw:gm_ota.xmip_0``; tolerated
+     - ``disable_time`` 0.5178 to 0.5192 us at ``ss_cold`` (5); every other row within 0.25 us, or 0.2 % on the tune rows, and ``off_current`` within 0.5 pA
+     - ``disable_time`` 0.0070; 0.087 us against 0.0022 us (a sample). ``enable_settling`` 18.1; 114.2 us against 0.25 us. ``off_current`` 0.39 pA; 4.79 nA against 0.10 pA at the corners and 0.50 pA in a sample
+     - (1) settle with the 10 samples at ``tt``, whose disable edge this inverter drives through MEOUT: at most 0.0022 us; (2) powerup at the three corners: at most 0.04 us; (3) settle at ``fs_cold`` and ``ss_cold_hl`` (1.33 V, -40 C, the slow PMOS): 0.4368 to 0.4370 and 0.4295 to 0.4309 us to disable
+   * - lpf_bias ``xmip_0``, the enable inverter's PMOS at W 0.42 um
+     - ``draw:lpf_bias.xmip_0``; tolerated
+     - every row within 0.12 us, or 0.4 % on the tune rows: ``disable_time`` 0.5178 us either way at ``ss_cold`` (5), ``enable_settling`` 247.68 to 247.65 us at ``ff_hot`` (500)
+     - ``disable_time`` 0.0070; 0.087 us against 0.0001 us. ``enable_settling`` 18.1; 114.2 us against 0.11 us. Power-up rows 14.8 and 15.9; 48.3 and 68.1 us against 0.06 us
+     - (1) settle with the 10 samples at ``tt``: at most 0.11 us; (2) powerup at the three corners: at most 0.06 us; (3) settle at ``fs_cold`` and ``ss_cold_hl``: 160.32 to 160.41 and 195.09 to 195.00 us to enable, within 0.0001 us to disable. This inverter opens MES and grounds ``vbn`` after ``en`` falls, and no bench measures how fast the supply current falls then
+
+CC1 at half width takes the differential loop from 65.3 to 15.1 degrees of phase margin at the top of ``tt``, and no row of the sign-off sees that directly: ``vsd_overshoot``, the gm bench's measure of the loop, reads it as 15.7 % against its bound of 25, and in 30 samples it reaches 24.54 % at most. The row stands, with these figures, and no bound is moved to catch it. The check that would catch it is the one the design already holds to: the phase margins of the loop-gain analysis, run on the netlists that signoff judges rather than on the sizing.
