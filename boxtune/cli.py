@@ -154,7 +154,7 @@ def main(argv=None):
              ("--limits", "signoff/biquad.limits.toml")),
             ("sweep", _sweep, "DC sweep of the input common mode at the cold corners",
              ("--design", "designs/wurx_lpf.toml")),
-            ("crossings", _crossings, "the tune, thd and settle benches at every corner and crossing, untied",
+            ("crossings", _crossings, "the tune, thd, settle and gm benches at every corner and crossing, untied",
              ("--design", "designs/wurx_lpf.toml"))):
         step = commands.add_parser(name, help=text)
         step.add_argument("sizing")

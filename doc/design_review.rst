@@ -39,7 +39,7 @@ Findings of the plan's review
      - A tuning range of 18 covered only the tied sign-off corners and missed the skewed and untied crossings.
      - serious
      - ``boxtune size`` covers every crossing of the design file with 10 % margin at each end, including the eight ``sf``/``fs`` by ``hl``/``lh`` by temperature crossings. Supply current, gain and notch are judged in the 1 to 10 kHz band only.
-     - The tune bench judges ``supply_current``, ``dc_gain`` and ``notch_depth`` at nine points from exactly 1 to exactly 10 kHz, and ``tuning_low`` and ``tuning_high`` at the ends of the range with the tuning current set at the pin; all hold at the three corners in the sign-off run (``doc/lpf_biquad.rst``). ``boxtune crossings`` runs the tune, thd and settle benches at every corner and crossing on the extracted netlist (Crossings; run: ``boxtune crossings designs/wurx_lpf.sizing.toml --netlist build/extracted/lpf_biquad.spice`` on the committed design, 32.9 CPU minutes), and every binding row holds at all 20: the closest ends are ``sf_cold_hl`` at 0.783 kHz at ibias,lo and ``fs_hot_lh`` at 10.35 kHz at ibias,hi, and ``tests/test_crossings.py`` keeps the crossing nearest each limit as a case on the schematic.
+     - The tune bench judges ``supply_current``, ``dc_gain`` and ``notch_depth`` at nine points from exactly 1 to exactly 10 kHz, and ``tuning_low`` and ``tuning_high`` at the ends of the range with the tuning current set at the pin; all hold at the three corners in the sign-off run (``doc/lpf_biquad.rst``). ``boxtune crossings`` runs the tune, thd and settle benches at every corner and crossing on the extracted netlist (Crossings; run: ``boxtune crossings designs/wurx_lpf.sizing.toml --netlist build/extracted/lpf_biquad.spice`` on the commit that merges the gm_ota area work, which adds the gm bench to the study), and every binding row holds at all 20: the closest ends are ``sf_cold_hl`` at 0.925 kHz at ibias,lo and ``fs_hot_lh`` at 10.28 kHz at ibias,hi (0.783 and 10.35 kHz before the Gm relation held the mirrors and raised ibias,lo), and ``tests/test_crossings.py`` keeps the crossing nearest each limit as a case on the schematic.
    * - 6
      - With fixed tuning points the judged band did not reach 1 and 10 kHz, so a 10.2 % law read 8.4 %, and the law was judged at ``tt`` only.
      - serious
@@ -79,7 +79,7 @@ Findings of the plan's review
      - The range rested on predicted cut-offs at crossings that were never simulated together.
      - serious
      - The eight ``sf``/``fs`` by ``hl``/``lh`` crossings are in the design file, so the sizing widens the range for them; with them in, the window closed only after the tail and conveyor widths were raised. The look bench at those crossings found the cut-off at ibias,lo 14 to 25 % above the predicted pole, and ``sf_cold_hl`` at 1.056 kHz on the schematic, so the sizing's margin at the low end is 1.2 (``tuning_margin_low``).
-     - ``boxtune crossings``, as in finding 5: every binding row holds at every crossing on the extracted block. The stretch row ``off_current`` is missed at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh`` (14.7 nA), which stand in ``signoff/pending``.
+     - ``boxtune crossings``, as in finding 5: every binding row holds at every crossing on the extracted block. The stretch row ``off_current`` was missed at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh`` (14.7 nA) until the switch MEF opened the output fold while ``en`` is low; it now holds there at 6.24 to 6.25 nA with the TIA loads at L 12 um (crossings study on the extracted block of the commit that merges the gm_ota area work; lpf_biquad, section Enable and power-up).
 
 Second review of the plan
 -------------------------

@@ -188,7 +188,7 @@ The systematic input offset at ``ff_hot`` is the output fold's: at 85 C the diod
 
 The kit table now holds the three mirrors that set these figures, each as a one-cell sweep of a diode and its copy from one gate, the copy's drain at eleven voltages (``[[kit.copy]]`` of the design): MND into the stack MNP, the stack MPD into one unit of MP0, and a conveyor unit into its copy. ``relations.pair_current`` reads MNP at vdd less MPD's V_SG and MP0 at the pair's source vcm + V_SG, and ``relations.copy_gain`` reads the output copy at vcm against the conveyor at vcm + V_SG - V_DS0; ``relations.operating_point`` takes both once the design's level vcm is known, so ``boxtune size`` runs twice, the first pass at the drawn ratio giving vcm to the second. ``tests/test_mirrors.py`` holds each mirror, the pair's current and the copies' gain against one-cell runs at the three corners within 2, 3 and 1 %; they agree within 0.5 %. The devices are unchanged. The sizing moves: the 1 kHz point needs more tuning current than the old relation said, so ibias,lo rises from 3.04 to 3.84 nA and the range narrows from 38.7 to 30.4; the pair's V_DS0 at the 1 kHz point, which picks its length, is 17.4 mV at L 9 um, so the design's target is 17.4 mV; and the distortion margin above the output sink's edge is 31 mV in place of 23, which keeps the level at 0.236 V (with 23 mV the new relation put it at 0.232 V, and THD at ``fs_hot_lh``, 10 kHz read 1.009 % on the schematic).
 
-On the schematic the gm bench now reads -0.9 to -4.0 % at ``tt``, -2.5 to -4.6 % at ``ss_cold`` and -1.6 to +3.9 % at ``ff_hot`` (run: ``signoff sim signoff/biquad.toml gm --schematic`` on the commit that adds the mirrors), and the gm bench at every crossing (run: ``boxtune crossings`` with the gm bench on the schematic, same commit) reads -5.1 to +4.0 % except at the three ``fs_hot`` crossings, where ibias,lo reads +10.5 to +11.4 % (3.1 CPU minutes for the 20 runs): there the pair's current and gm agree with the relation within 1 %, the conveyor copies within 1 %, and the shortfall of 9 % lies in the output fold and the V_DS0 loop at 85 C and 4 nA, which the relation does not hold.
+On the schematic the gm bench now reads -0.9 to -4.0 % at ``tt``, -2.5 to -4.6 % at ``ss_cold`` and -1.6 to +3.9 % at ``ff_hot`` (run: ``signoff sim signoff/biquad.toml gm --schematic`` on the commit that adds the mirrors), and the gm bench at every crossing (run: ``boxtune crossings`` with the gm bench on the schematic, same commit) reads -5.1 to +4.0 % except at the three ``fs_hot`` crossings, where ibias,lo reads +10.5 to +11.4 % (3.1 CPU minutes for the 20 runs): there the pair's current and gm agree with the relation within 1 %, the conveyor copies within 1 %, and the shortfall of 9 % lies in the output fold and the V_DS0 loop at 85 C and 4 nA, which the relation does not hold. On the extracted block of the merged design (TIA loads at L 12 um, switch MEF) the sign-off run reads -0.6 to -3.8 % at ``tt``, -2.2 to -4.5 % at ``ss_cold`` and -1.4 to +4.0 % at ``ff_hot`` (run: ``signoff run signoff/biquad.toml`` on the commit that merges the gm_ota area work), and ten mismatch samples at ``tt`` spread it from -14.2 to +8.5 %, sigma 4.8 % (run: ``signoff sim signoff/biquad.toml gm --corner tt --samples 10``, same work tree): the relation holds no mismatch, and the mirrors' own mismatch moves the pair's current.
 
 Mismatch
 --------

@@ -682,6 +682,6 @@ The output fold of each transconductor leaked as well, and put the hot ``fs`` cr
 1. A regular-threshold cascode, ``pfet_01v8`` W 4 L 1, for M7K and M8K. Its |V_T| is 1.13, 1.01, 0.91 and 0.88 V at ``ss_cold``, ``tt``, ``ff_hot`` and ``fs_hot_lh``, where ``vcp`` lies only 0.27 to 0.87 V below vdd at the two band points, so the fold carried no current at any of these corners and ``f`` fell to vss (operating points of the settle deck with ``en`` high on the schematic).
 2. The committed design: the switch MEF, ``nfet_01v8`` W 0.42 L 1 as the other enable switches, between M8K and ``out``, gated by ``en``. With ``en`` high it carries the output branch with at most 6 mV across it (``fs_hot_lh``, 10 kHz point), at the cascode's drain, where M8K keeps at least 0.71 V at ``ss_cold``, ``tt``, ``ff_hot`` and ``fs_hot_lh``; with ``en`` low the node between them rises to vdd and the fold carries about 2 pA. The diode side needs no switch, since M5 is off with ``en`` low and ``f`` rises to vdd.
 
-With MEF the same sweep reads 4.47 nA, of which the TIA loads are 4.34 nA. The crossings study on the schematic (run: ``boxtune crossings designs/wurx_lpf.sizing.toml --only fs_hot fs_hot_hl fs_hot_lh``) gives 4.465, 4.463 and 4.469 nA at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh``, and the same study on the extracted block of the sign-off run below (``--netlist build/signoff/biquad/netlists/lpf_biquad.spice``) 4.705, 4.702 and 4.708 nA there (14.673, 14.670 and 14.676 before), 1.969 to 1.983 nA at the ``ff_hot`` corner and crossings (5.05 to 5.08 before), 0.384 to 0.389 nA at the ``sf_hot`` crossings and 0.075 nA or less at every cold one; every binding row holds at all 20. The sign-off run (``signoff run signoff/biquad.toml`` on the commit that adds MEF) reads 0.105, 0.062 and 1.983 nA at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block (0.120, 0.064 and 5.08 before). Against the run of the commit that draws the pair at L 9 um, the cut-off, gain, THD, supply current, noise and ``gm_prediction`` move by 0.16 % or less at the corners, the notch by 0.2 dB, and the law at the corners from 2.13 to 2.15 % at worst. MEF changes the extracted netlist and with it every sample's draw: over the ten samples the law is 2.19 to 4.04 % (1.98 to 9.17 before), the output offset -9.4 to +22.9 mV (-36.2 to +12.6) and THD 0.55 % at worst (0.60). The node between M8K and MEF, charged to vdd while ``en`` is low, and the edge of ``en`` coupled through MEF lift ``vout`` by about 2.6 mV when ``en`` rises (``tt``, extracted), and at the 1 kHz point the common source ``s`` of both pairs steps up by about 150 mV some 1 ms after the edge, in both designs, which kicks ``vout`` by 3.5 mV in place of 1.2 mV at ``tt``; ``enable_settling_1khz`` there moves from 903 to 1221 us, a goal that was missed before at ``ff_hot`` and stays so. The cell keeps its size, since MEF stands in the row of the other enable switches.
+With MEF the same sweep reads 4.47 nA, of which the TIA loads are 4.34 nA. The crossings study on the schematic (run: ``boxtune crossings designs/wurx_lpf.sizing.toml --only fs_hot fs_hot_hl fs_hot_lh``) gives 4.465, 4.463 and 4.469 nA at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh``, and the same study on the extracted block of the sign-off run below (``--netlist build/signoff/biquad/netlists/lpf_biquad.spice``) 4.705, 4.702 and 4.708 nA there (14.673, 14.670 and 14.676 before), 1.969 to 1.983 nA at the ``ff_hot`` corner and crossings (5.05 to 5.08 before), 0.384 to 0.389 nA at the ``sf_hot`` crossings and 0.075 nA or less at every cold one; every binding row holds at all 20. The sign-off run (``signoff run signoff/biquad.toml`` on the commit that adds MEF) reads 0.105, 0.062 and 1.983 nA at ``tt``, ``ss_cold`` and ``ff_hot`` on the extracted block (0.120, 0.064 and 5.08 before). Against the run of the commit that draws the pair at L 9 um, the cut-off, gain, THD, supply current, noise and ``gm_prediction`` move by 0.16 % or less at the corners, the notch by 0.2 dB, and the law at the corners from 2.13 to 2.15 % at worst. MEF changes the extracted netlist and with it every sample's draw: over the ten samples the law is 2.19 to 4.04 % (1.98 to 9.17 before), the output offset -9.4 to +22.9 mV (-36.2 to +12.6) and THD 0.55 % at worst (0.60). The node between M8K and MEF, charged to vdd while ``en`` is low, and the edge of ``en`` coupled through MEF lift ``vout`` by about 2.6 mV when ``en`` rises (``tt``, extracted), and at the 1 kHz point the common source ``s`` of both pairs steps up by about 150 mV some 1 ms after the edge, in both designs, which kicks ``vout`` by 3.5 mV in place of 1.2 mV at ``tt``; ``enable_settling_1khz`` there moves from 903 to 1221 us, a goal that was missed before at ``ff_hot`` and stays so. The cell keeps its size, since MEF stands in the row of the other enable switches. With the TIA loads at L 12 um in place of 20 (gm_ota, section Layout) the loads leak more with ``en`` low: the sign-off run of the commit that merges the gm_ota area work reads 0.107, 0.062 and 2.69 nA at ``tt``, ``ss_cold`` and ``ff_hot``, and the crossings study on its extracted block (document Crossings) 6.24, 6.24 and 6.25 nA at ``fs_hot``, ``fs_hot_hl`` and ``fs_hot_lh``, 2.67 to 2.69 nA at the ``ff_hot`` corner and crossings, 0.39 to 0.40 nA at the ``sf_hot`` crossings and 0.074 nA or less at every cold one, all within the 10 nA stretch row.
 
 **Fault.** ``tests/faults/stuck_conveyors.patch`` ties the gates of MEO1 and MEO2 to vdd, so the conveyors' gates stay at vss after ``en`` rises. The patched block passes no signal, so at both band points the search keeps the end of its AC sweep, 10 MHz, as the cut-off, the post script reads the points as not reached, and ``enable_settling`` reads 1500 us at every corner: the fault is caught in every sign-off run. ``tests/test_settle_deck.py`` runs the settle deck on a stand-in that passes no signal; the tune deck on the same stand-in stops at a DC sweep of zero width, a listed miss there.

@@ -131,6 +131,19 @@ def test_a_gm_log_without_its_points_is_refused(tmp_path):
         crossings.gm_figures(tmp_path, "ibias_na = 3.0\n", corner, DESIGN, SIZING)
 
 
+def test_extracted_leaves_are_read_beside_the_block(tmp_path):
+    block = tmp_path / "lpf_biquad.spice"
+    block.write_text(".subckt lpf_biquad vin vout ibias en vdd vss\n.ends\n")
+    (tmp_path / "lpf_bias.spice").write_text(".subckt lpf_bias ibias en vbc vbn vdd vss\n.ends\n")
+    with pytest.raises(crossings.CrossingError, match="gm_ota.spice is missing"):
+        crossings.read_leaves(block)
+    (tmp_path / "gm_ota.spice").write_text("* garbled\n")
+    with pytest.raises(crossings.CrossingError, match="holds no subcircuit gm_ota"):
+        crossings.read_leaves(block)
+    (tmp_path / "gm_ota.spice").write_text(".subckt gm_ota inp inn out vbc vbn en vdd vss\n.ends\n")
+    assert ".subckt lpf_bias " in crossings.read_leaves(block) and ".subckt gm_ota " in crossings.read_leaves(block)
+
+
 def test_a_log_without_the_bench_figures_is_refused(tmp_path):
     with pytest.raises(crossings.CrossingError, match="tune in"):
         crossings.figures("tune", tmp_path, "fc_lo_khz = 0.5\n")
@@ -171,6 +184,8 @@ BOUNDS = [
     ("sf_cold_hl", "thd", ["thd"]),
     ("fs_hot_lh", "thd", ["thd"]),
     ("ff_hot_hl", "settle", ["enable_settling"]),
+    ("sf_cold_hl", "settle", ["enable_settling"]),
+    ("fs_hot", "gm", ["gm_prediction"]),
     ("fs_hot_lh", "gm", ["gm_prediction"]),
 ]
 
