@@ -18,6 +18,8 @@ The datasheet of the block, "lpf_biquad datasheet" in the doc folder, is generat
 
     signoff run signoff/biquad.toml && python3 -m boxtune.cli datasheet
 
+Release 1 is not cut yet; "Release notes" in the doc folder says what stands in its way and gives the output of the release run.
+
 ## Steps
 
 | command | reads | writes |
