@@ -32,3 +32,4 @@ test:
 
 signoff: netlist benches layout
 	signoff run signoff/biquad.toml
+	signoff run signoff/baseband.toml

@@ -21,7 +21,7 @@ def netlist(sizing_path, out_dir="build/netlist"):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name in CELLS:
+    for name in CELLS + (("envdet",) if "envdet" in committed else ()):
         path = out / f"{name}.spice"
         path.write_text(cell_text(committed, sizing_path, name))
         paths.append(path)
@@ -194,6 +194,52 @@ def gm_text(committed, sizing_path):
         ac_hz=AC_HZ, source=SOURCE, offset_point=offset_point(committed, sizing_path))
 
 
+# dc and rf benches of envdet: the carrier starts from the en-high operating point, the small one long enough for A1
+# to settle within its window, the large one a whole number of periods later
+CARRIER_HZ = 433.92e6
+RF = {"a_small": 5e-3, "a_large": 100e-3, "lead_periods": 1000, "small_periods": 10800, "large_periods": 3500,
+      "steps_per_period": 16, "per_decade": 20, "ac_start": 1, "ac_stop": "10meg", "mid_hz": 1000}
+
+
+def filter_load(committed):
+    """The gates of the filter's input pair, with their channel at the level of s at the typical corner."""
+    pair = committed["gm_ota"]["M2"]
+    level = committed["filter"]["vcm"] + committed["corner"]["tt"]["vsg_1khz"]
+    lines = [f"vload sload 0 {level:.4g}"]
+    lines += [f"xload_{k} sload out sload sload sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']} nf=1"
+              for k in range(int(pair["units"]))]
+    return "\n".join(lines)
+
+
+def envdet_values(committed):
+    if "envdet" not in committed or "detector" not in committed:
+        raise sizing.DesignError("the sizing has no envdet")
+    return {"ied": f"{committed['detector']['ied_na'] * 1e-9:.6g}", "vcm": committed["filter"]["vcm"],
+            "load": filter_load(committed)}
+
+
+def dc_text(committed, sizing_path):
+    return environment().get_template("dc.sp.j2").render(sizing_path=sizing_path, **envdet_values(committed))
+
+
+def rf_times():
+    period = 1.0 / CARRIER_HZ
+    t_small = RF["lead_periods"] * period
+    t_large = t_small + RF["small_periods"] * period
+    return period, t_small, t_large, t_large + RF["large_periods"] * period
+
+
+def rf_text(committed, sizing_path):
+    period, t_small, t_large, t_stop = rf_times()
+    return environment().get_template("rf.sp.j2").render(
+        sizing_path=sizing_path, carrier=f"{CARRIER_HZ:.8g}", carrier_mhz=f"{CARRIER_HZ / 1e6:g}",
+        period=f"{period:.10g}", t_small=f"{t_small:.10g}", t_large=f"{t_large:.10g}", t_stop=f"{t_stop:.10g}",
+        step=f"{period / RF['steps_per_period']:.6g}", a_small=f"{RF['a_small']:g}", a_large=f"{RF['a_large']:g}",
+        a_rest=f"{RF['a_large'] - RF['a_small']:g}", a_small_mv=f"{RF['a_small'] * 1e3:g}",
+        a_large_mv=f"{RF['a_large'] * 1e3:g}", per_decade=RF["per_decade"], ac_start=RF["ac_start"],
+        ac_stop=RF["ac_stop"], mid_hz=RF["mid_hz"], **envdet_values(committed))
+
+
 def benches(sizing_path, out_dir="build/benches"):
     data = sizing.load(sizing_path)
     out = Path(out_dir)
@@ -207,4 +253,8 @@ def benches(sizing_path, out_dir="build/benches"):
                        ("powerup", powerup_text)):
         written.append(out / f"{name}.sp")
         written[-1].write_text(text(data, sizing_path))
+    if "envdet" in data:
+        for name, text in (("dc", dc_text), ("rf", rf_text)):
+            written.append(out / f"{name}.sp")
+            written[-1].write_text(text(data, sizing_path))
     return written

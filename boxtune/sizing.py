@@ -3,7 +3,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import kit, noise, relations
+from . import detector_sizing, kit, noise, relations
+from .detector import RelationError
 from .relations import NFET, PFET, ClosureError, Corner, Core, Geometry
 
 FIXED_POINT_STEPS = 40
@@ -891,7 +892,17 @@ def run(design_path, table_path="kit/sky130.toml", out_path=None):
     result = size(design, table)
     tables = {"gm_ota": devices(design, result), "lpf_bias": bias_devices(design),
               "lpf_biquad": biquad_devices(result)}
+    found = None
+    if "detector" in design:
+        try:
+            found = detector_sizing.size(design, table, result)
+        except (detector_sizing.DetectorError, RelationError) as error:
+            raise ClosureError(f"detector: {error}") from None
+        tables["envdet"] = detector_sizing.devices(design, found)
+        result["detector"] = found
     text = render(design, table_path, result, tables)
+    if found:
+        text = text + "\n" + "\n".join(detector_sizing.render(found)).rstrip("\n") + "\n"
     out = Path(out_path or Path(design_path).with_suffix(".sizing.toml"))
     out.write_text(text)
     return out, result

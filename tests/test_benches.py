@@ -24,7 +24,7 @@ def test_tuning_points_are_log_spaced_with_both_ends():
 def gm_deck(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     paths = {path.name: path for path in render.benches(SIZING, out)}
-    assert set(paths) == {"gm.sp", "look.sp", "tune.sp", "thd.sp", "noise.sp", "settle.sp", "powerup.sp"}
+    assert set(paths) == {"gm.sp", "look.sp", "tune.sp", "thd.sp", "noise.sp", "settle.sp", "powerup.sp", "dc.sp", "rf.sp"}
     return paths["gm.sp"].read_text()
 
 

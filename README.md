@@ -1,6 +1,6 @@
 # boxtune
 
-boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs and one-cell runs of its mirrors, renders SPICE netlists and ngspice benches from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V.
+boxtune sizes a single-ended Gm-C low-pass biquad on sky130 from a cut-off range, a supply and a capacitor budget. It applies the relations of the triode-region transconductor of Bruschi et al., "A Fully Integrated Single-Ended 1.5–15-Hz Low-Pass Filter With Linear Tuning Law" (IEEE JSSC, July 2007), builds a kit table from one-device ngspice runs and one-cell runs of its mirrors, renders SPICE netlists and ngspice benches from Jinja2 templates and writes Magic Tcl for the layout. The first design, `designs/wurx_lpf.toml`, is the 1 to 10 kHz baseband filter of a wake-up receiver at 1.4 V, with the envelope detector `envdet` that goes ahead of it.
 
 ## Setup and use
 
@@ -8,7 +8,7 @@ The project needs ngspice, Magic, netgen, the sky130A PDK under `$PDK_ROOT`, Pyt
 
 Install and run the main job, from the kit table up to and including the sign-off run:
 
-    python3 -m pip install -e ".[test]" && make rebuilt netlist benches layout && signoff run signoff/biquad.toml
+    python3 -m pip install -e ".[test]" && make rebuilt netlist benches layout && signoff run signoff/biquad.toml && signoff run signoff/baseband.toml
 
 Run the tests:
 
@@ -25,7 +25,7 @@ Release 1 is not cut yet; "Release notes" in the doc folder says what stands in 
 | command | reads | writes |
 |---|---|---|
 | `boxtune kit DESIGN` | the kit's ngspice models | `kit/sky130.toml` |
-| `boxtune size DESIGN` | the design file and the kit table | `designs/NAME.sizing.toml` |
+| `boxtune size DESIGN` | the design file and the kit table | `designs/NAME.sizing.toml`, with the envelope detector's sizes and predicted figures where the design has a `[detector]` section |
 | `boxtune netlist SIZING` | the sizing | `build/netlist/*.spice` |
 | `boxtune benches SIZING` | the sizing | `build/benches/*.sp` |
 | `boxtune layout SIZING` | the sizing | `build/layout/*.tcl` and `.gds` |
@@ -39,7 +39,7 @@ The kit table and the sizing are generated files, committed beside their generat
 
 ## Benches
 
-`boxtune benches` renders the ngspice benches that `signoff/biquad.toml` runs on the extracted netlists. A post script of boxtune reads a bench's log where a figure needs more than the deck computes.
+`boxtune benches` renders the ngspice benches that `signoff/biquad.toml` runs on the extracted netlists, and the envelope detector's benches that `signoff/baseband.toml` runs on its schematic until it is drawn. A post script of boxtune reads a bench's log where a figure needs more than the deck computes.
 
 | bench | cell | figures | post script |
 |---|---|---|---|
@@ -50,3 +50,5 @@ The kit table and the sizing are generated files, committed beside their generat
 | settle | lpf_biquad | final value with en high, vout after en rises with fc at 10 and at 1 kHz, supply current with en low, vout after en falls at 10 kHz | `boxtune.post.settle settle` (time to stay within 1 %, and within 1 % of the en-high value from vss after en falls) |
 | powerup | lpf_biquad | vout after the supply ramps from 0 with en high, in 20 us and in 2 ms, fc at 10 kHz | `boxtune.post.settle powerup` |
 | look | lpf_biquad | fc, DC gain and offset at both ends of the range, for a quick look; no row uses it | none |
+| dc | envdet | out less the filter's input common mode, and the supply current with ied, with en high and no carrier | none |
+| rf | envdet | input impedance at 433.92 MHz (printed, no row), envelope bandwidth from an AC run of the path from the detector's source to out, and out for a 5 mV then a 100 mV carrier | `boxtune.post.rf` (conversion gain and overload from out averaged over whole carrier periods) |
