@@ -85,7 +85,7 @@ corner.
 Figures on the schematic
 ------------------------
 
-From ``signoff run signoff/baseband.toml`` on the commit that adds envdet's schematic, beside the sizing's
+From ``signoff run signoff/baseband.toml`` on commit 0cd74a4, beside the sizing's
 prediction.
 
 .. list-table::
@@ -101,7 +101,7 @@ prediction.
      - at least 150
      - 253.0
      - 351.9
-     - 217.9
+     - 218.0
      - 233.9, 262.8, 210.4
    * - envelope_bandwidth (kHz)
      - at least 30
