@@ -132,6 +132,37 @@ In the 10 mismatch samples at tt the level lies from -1.6 to 11.6 mV. The input 
 14.8, 19.7 and 17.1 ohm in series with 60.6, 57.0 and 58.8 fF at tt, ss_cold and ff_hot. The level's prediction
 takes the resistors' corners but not the copies' errors, which partly cancel them at ss_cold and ff_hot.
 
+Second simulations
+------------------
+
+``python3 -m boxtune.rf_check`` compared the rf bench's figures at tt once with other runs of the same schematic
+(commit 0cd74a4's netlist, 8,442 s of CPU in all). The 433.92 MHz transient has a numerical weakness. The
+detector's gate, which only C_C and the pseudo-resistor hold, drifts down by 0.59 uV/us at the bench's step of a
+sixteenth of a period, and the drift grows as the step is made finer (3.5 uV/us at 1/64, 13 uV/us at 1/256).
+Tighter tolerances, gear integration and bypass=0 did not remove it. A1 carries the drift to out, so about 15 % of
+the bench's conversion gain is drift. At a 1 MHz carrier the drift falls with the step and the gain converges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - rf bench
+     - second simulation
+   * - conversion_gain (V/V^2)
+     - 253 (433.92 MHz, period/16)
+     - 235.2 at 1 MHz with period/256 (260.7 with period/16, 246.2 with period/64); 227.9 by the follower's law
+       at the gate-source swing of that run times A1's gain of 60.6 from the AC run
+   * - envelope_bandwidth (kHz)
+     - 47.07 (AC run of the path from the detector's source)
+     - 42.2 from out and 43.4 from the detector's gate-source part, with a 5 mV carrier modulated 20 % at 2, 30, 45
+       and 60 kHz
+
+The detector's own response in the modulated runs lies within 3 % of the AC run, and the shortfall comes from A1,
+whose gain from the source to out falls from 57.8 to 53.7 between 2 and 60 kHz in the transient while the AC run
+gives 60.6 and 61.2. The drift lifts out by 10 to 19 mV in those runs, about half of the 40 mV that the follower has
+below vc, which may explain it. The conversion gain of the bench therefore reads about 8 % above the 1 MHz figure,
+and the bandwidth 11 % above the modulated one.
+
 Noise at the detector's source
 ------------------------------
 
