@@ -34,6 +34,7 @@ Release 1 is not cut yet; "Release notes" in the doc folder says what stands in 
 | `boxtune datasheet` | the sign-off's report, its values and the records in its run folders, the specification, the crossings study and the ports of lpf_biquad | `doc/datasheet.rst` and its pictures in `doc/datasheet/` |
 | `boxtune offset SIZING` | the sizing | threshold mismatch of gm_ota at `tt`, one 1 mV gate source a device group at a time, weighted by each group's Pelgrom sigma, `build/offset/report.md` |
 | `boxtune noise SIZING` | the sizing, the design file and the kit table | output noise of each device group of the noise bench on the schematic at `tt` and `ff_hot`, thermal and flicker apart, beside the sizing's prediction, `build/noise/report.md` |
+| `python3 -m boxtune.rf_check` | the envdet netlist and the rf bench | the rf bench's conversion gain against a 1 MHz carrier and its bandwidth against amplitude-modulated transients at tt, run once outside CI (about 2.3 CPU hours) |
 
 The kit table and the sizing are generated files, committed beside their generator, and `signoff` compares each with a rebuilt copy. `make all` runs the first five steps.
 
