@@ -1,8 +1,9 @@
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import detector, kit
+from . import detector, kit, sizing
 from .detector import RelationError
 from .relations import Geometry
 
@@ -79,7 +80,6 @@ def _fixed(design, role):
 
 def read_rows(limits_path):
     """The detector's rows of the baseband specification, by figure."""
-    import tomllib
     path = Path(limits_path)
     try:
         limits = tomllib.loads(path.read_text())
@@ -102,14 +102,16 @@ def _resistance(table, corner, squares, units):
 
 
 def _mim(table, side, corner=None):
-    area, perimeter = table.mim(corner.cap if corner else "typ", corner.process if corner else "tt")
-    return (area * side * side + 4 * perimeter * side) * 1e-15
+    return sizing.mim_value(table, side, corner)
 
 
 def _mim_side(table, capacitance):
-    area, perimeter = table.mim("typ")
-    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance * 1e15)) / (2 * area)
-    return max(SQUARE_SIDE_MIN_UM, math.ceil(side * 10 - 1e-9) / 10)
+    return max(SQUARE_SIDE_MIN_UM, sizing.mim_side(table, capacitance))
+
+
+def _squares(lengths, name):
+    length, units = lengths[name]
+    return length * units / RES_W_UM
 
 
 def currents(ied):
@@ -237,10 +239,8 @@ def size(design, table, filter_result):
     for name, corner in corners.items():
         point = detector_point(table, corner, design, ied)
         amp = amplifier(table, corner, design, c_in, c_f, ied)
-        squares_rr = lengths["RR"][0] * lengths["RR"][1] / RES_W_UM
-        squares_rc = lengths["RC"][0] * lengths["RC"][1] / RES_W_UM
-        vref = i_ref * _resistance(table, corner, squares_rr, lengths["RR"][1])
-        clip = i_ref * _resistance(table, corner, squares_rc, lengths["RC"][1])
+        vref = i_ref * _resistance(table, corner, _squares(lengths, "RR"), lengths["RR"][1])
+        clip = i_ref * _resistance(table, corner, _squares(lengths, "RC"), lengths["RC"][1])
         c_source = c_in + _mim(table, _need(design, "detector.source_bypass_side_um"), corner)
         source_pole = detector.pole_hz(point["gm"], c_source)
         bandwidth = detector.two_pole_bandwidth(source_pole, amp["pole_hz"])
@@ -295,10 +295,8 @@ def window_check(table, design, filter_result, i_ref, lengths):
     overshoot = _need(design, "detector.filter_overshoot")
     rooms = {}
     for name, (corner, rt, c_scale, ends, extremes) in filter_result["records"].items():
-        squares_rr = lengths["RR"][0] * lengths["RR"][1] / RES_W_UM
-        squares_rc = lengths["RC"][0] * lengths["RC"][1] / RES_W_UM
-        vref = i_ref * _resistance(table, corner, squares_rr, lengths["RR"][1])
-        top = vref + i_ref * _resistance(table, corner, squares_rc, lengths["RC"][1]) * (1 + overshoot)
+        vref = i_ref * _resistance(table, corner, _squares(lengths, "RR"), lengths["RR"][1])
+        top = vref + i_ref * _resistance(table, corner, _squares(lengths, "RC"), lengths["RC"][1]) * (1 + overshoot)
         for tag, entry in ends.items():
             window = entry[2]
             below, above = vref - window.low, window.high - top
@@ -334,7 +332,6 @@ def devices(design, result):
     for name, (length, units) in result["lengths"].items():
         found[name] = {"model": "res_high_po_0p35", "w": RES_W_UM, "l": length, "units": units}
     return found
-
 
 
 def _number(value):

@@ -146,8 +146,9 @@ def mim_side(table, capacitance):
     return math.ceil(side * 10 - 1e-9) / 10
 
 
-def mim_value(table, side):
-    area, perimeter = table.mim("typ")
+def mim_value(table, side, corner=None):
+    """A square MIM unit's capacitance, at the typical corner or at the given corner's capacitor corner."""
+    area, perimeter = table.mim(corner.cap, corner.process) if corner else table.mim("typ")
     return (area * side * side + 4 * perimeter * side) * 1e-15
 
 
