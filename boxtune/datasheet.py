@@ -757,6 +757,17 @@ def provenance(report, crossings, outputs, root="."):
 
 # the page
 
+TIME_UNITS = {"m": "ms", "u": "us", "n": "ns"}
+
+
+def time_text(value):
+    """A bench's time in SPICE's notation, such as 50u, written with its unit for the page."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)([mun])", str(value).strip())
+    if not match:
+        raise DatasheetError(f"the bench's time {value!r} is not a number with one of the suffixes m, u or n")
+    return f"{match.group(1)} {TIME_UNITS[match.group(2)]}"
+
+
 @dataclass(frozen=True)
 class Run:
     commit: str
@@ -796,7 +807,10 @@ def document(lines, corners, ports, run, span, pictures, names):
         out += ["The configuration of the sign-off adds rows of the project's own, with the same columns.", ""]
         out += table(own, corners)
     out += [f"A settling time of {settle.NEVER_US:g} us stands for an output that is not within its band by the end "
-            "of the run.", ""]
+            f"of the run. The settling figures are for ``en`` raised {time_text(render.SETTLE['edge'])} after a start "
+            "from 0 V with ``en`` low. A block that is enabled after it has run, or after it has been disabled for "
+            "long, starts with the common source ``s`` of each pair near vdd and settles later (lpf_biquad, section "
+            "Enable and power-up).", ""]
     missing = [line for line in lines if line.worst is None]
     if missing:
         out += ["The run gave no figure for these rows.", ""]

@@ -14,7 +14,7 @@ Ports
      - function
    * - vin
      - input
-     - filter input, at the sizing's input common mode of 0.236 V
+     - filter input, at the sizing's input common mode of 0.238 V; THD is met only near that level, and fails at ff_hot, 10 kHz, with vin at 0.211 V
    * - vout
      - output
      - filter output, at the DC level of ``vin``
@@ -573,7 +573,7 @@ B and C made the noise at 1 kHz worse. A larger conveyor gate (B) or Miller capa
 Enable and power-up
 -------------------
 
-The settle bench finds the 1 and 10 kHz points with the tune bench's search, then at each point takes the final value of ``vout`` from an operating point with ``en`` high, holds ``en`` low for 50 us, raises it in 0.1 us and runs a transient to 1.5 ms with steps of at most 0.5 us. ``boxtune.post.settle`` prints ``settle_us``, the time after the edge after which ``vout`` stays within 1 % of the final value, measured to its last entry into that band, and 1500 when the last sample lies outside it; it prints 1500 too when the search left the point more than 0.2 % from its frequency. Under ``optran`` an operating point takes every source's value at time zero, so ``en`` keeps a high waveform for the search and the final value and is given its edge only before each transient; the transient's own operating point then starts with ``en`` low, where ``vout`` and ``n1`` are held at vss. After both transients the bench takes the supply current with ``en`` low at the 10 kHz point, from the second point of a DC sweep, since an operating point from the transient still carries the capacitor currents of its last step (0.12 nA from the sweep against -4.7 nA from the operating point, schematic at ``tt``). The power-up bench ramps vdd and ``en`` together from 0 to the supply's level in 20 us and in 2 ms, the tuning source on vdd as in every bench, and measures from the end of each ramp to the last entry of ``vout`` into the band around the final value with the supply at its level. ``tests/test_post_settle.py`` checks the measure against a first-order step (tau ln 100), an underdamped second-order step on a fine grid, a waveform that enters the band and leaves it again, a final value just inside and just outside the band, and damaged records.
+The settle bench finds the 1 and 10 kHz points with the tune bench's search, then at each point takes the final value of ``vout`` from an operating point with ``en`` high, holds ``en`` low for 50 us, raises it in 0.1 us and runs a transient to 1.5 ms with steps of at most 0.5 us. ``boxtune.post.settle`` prints ``settle_us``, the time after the edge after which ``vout`` stays within 1 % of the final value, measured to its last entry into that band, and 1500 when the last sample lies outside it; it prints 1500 too when the search left the point more than 0.2 % from its frequency. Under ``optran`` an operating point takes every source's value at time zero, so ``en`` keeps a high waveform for the search and the final value and is given its edge only before each transient; the transient's own operating point then starts with ``en`` low, where ``vout`` and ``n1`` are held at vss. That operating point comes from the search's 5 ms transient from 0 V with ``en`` low, so the settling figures of this section and of the datasheet are for ``en`` raised 50 us after a start from 0 V with ``en`` low. A block that is enabled after it has run, or after it has been disabled for long, starts with the common source ``s`` of each pair near vdd, since MP0 leaks into ``s`` and nothing pulls it down while ``en`` is low, and settles later; the settle bench does not run that start. After both transients the bench takes the supply current with ``en`` low at the 10 kHz point, from the second point of a DC sweep, since an operating point from the transient still carries the capacitor currents of its last step (0.12 nA from the sweep against -4.7 nA from the operating point, schematic at ``tt``). The power-up bench ramps vdd and ``en`` together from 0 to the supply's level in 20 us and in 2 ms, the tuning source on vdd as in every bench, and measures from the end of each ramp to the last entry of ``vout`` into the band around the final value with the supply at its level. ``tests/test_post_settle.py`` checks the measure against a first-order step (tau ln 100), an underdamped second-order step on a fine grid, a waveform that enters the band and leaves it again, a final value just inside and just outside the band, and damaged records.
 
 Figures on the extracted netlists (run: ``signoff run signoff/biquad.toml`` on the work tree of the commit that adds the switch MES and the Miller ratio 1.6):
 

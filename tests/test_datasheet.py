@@ -1,5 +1,6 @@
 import hashlib
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boxtune import cli, datasheet
+from boxtune import cli, datasheet, render, sizing
 from boxtune.post import tune
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -341,6 +342,15 @@ def test_the_pins_come_from_the_block_document():
     assert "open while ``en`` is low" in dict((port[0], port[2]) for port in ports)["ibias"]
 
 
+def test_the_input_level_of_the_pins_is_the_sizing_level_and_says_where_thd_holds():
+    ports = dict((port[0], port[2]) for port in datasheet.read_ports(ROOT / "doc" / "lpf_biquad.rst"))
+    level = re.search(r"input common mode of (\d+\.\d+) V", ports["vin"])
+    assert level, ports["vin"]
+    vcm = sizing.load(ROOT / "designs" / "wurx_lpf.sizing.toml")["filter"]["vcm"]
+    assert float(level.group(1)) == pytest.approx(vcm, abs=5e-4)
+    assert "THD is met only near that level" in ports["vin"]
+
+
 def test_a_block_document_without_ports_is_refused(tmp_path):
     path = tmp_path / "block.rst"
     path.write_text((ROOT / "doc" / "lpf_biquad.rst").read_text().replace("Ports\n-----", "Pins\n----"))
@@ -397,3 +407,30 @@ def test_a_pending_list_changed_after_the_run_is_refused(tmp_path):
     git(tmp_path, "commit", "-q", "-am", "after the run")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.provenance(report, Path("doc/crossings.rst"), set(), tmp_path)
+
+
+# the notes under the specification
+
+@pytest.mark.parametrize("value, text", [("50u", "50 us"), ("5m", "5 ms"), ("2.5n", "2.5 ns"), (" 1.5m ", "1.5 ms")])
+def test_a_bench_time_is_written_with_its_unit(value, text):
+    assert datasheet.time_text(value) == text
+
+
+@pytest.mark.parametrize("value", ["50", "50us", "", "u50", "fifty", "50k", None])
+def test_a_garbled_bench_time_is_refused(value):
+    with pytest.raises(datasheet.DatasheetError, match="bench's time"):
+        datasheet.time_text(value)
+
+
+def test_the_notes_give_the_start_that_the_settling_figures_come_from():
+    lines, corners = judged()
+    ports = datasheet.read_ports(ROOT / "doc" / "lpf_biquad.rst")
+    pictures = {key: f"datasheet/{key}.png" for key in ("law", "response", "harmonics", "enable", "samples")}
+    text = datasheet.document(lines, corners, ports, datasheet.Run("abc1234", "abc1234", "1.6c", "PASS"),
+                              (3.835, 116.5), pictures, {"corners": "tt, ss_cold and ff_hot", "samples": 10})
+    edge = datasheet.time_text(render.SETTLE["edge"])
+    assert edge == "50 us"
+    assert f"The settling figures are for ``en`` raised {edge} after a start from 0 V with ``en`` low." in text
+    assert "near vdd and settles later" in text
+    # the notes stand under the specification's tables, before the pictures
+    assert text.index("settles later") < text.index("Tuning law\n")
